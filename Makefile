@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIG := signoff/frontend.toml
+
+.PHONY: test pytest signoff pending loop tables study
+
+# the README's test command: every step runs, and any failure fails it
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# the main job: the whole loop at typical, at the DC inputs of the rows
+loop:
+	signoff sim $(CONFIG) loop --corner tt
+
+tables:
+	$(PYTHON) -m tools.gmid
+	$(PYTHON) -m tools.delay_table
+
+study:
+	$(PYTHON) -m model.study

@@ -1,0 +1,84 @@
+loop: whole front end on transistors from a supply ramp, DC input {vin}
+.include $ROOT/circuits/frontend.spice
+
+.param tclk = 1.953125u
+.param tramp = 10u
+.param tclock0 = 12u
+.param tcount = {tclock0 + 64*tclk + 0.25*tclk}
+.param tend = {tcount + 256*tclk}
+
+* supply ramp, no operating point; ibias is drawn from the same supply
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+ranalog vdd vdda 10
+rlogic vdd vddd 10
+ibias vdd ibias pwl(0 0 {tramp} 500n)
+
+* the bench's own logic supply for drivers and loads, not counted
+vbench vbench 0 pwl(0 0 {tramp} {vdd})
+
+* floating source through 10 kohm a side
+vsignal sigp sign {vin}
+rsourcep sigp inp 10k
+rsourcen sign inn 10k
+
+* CLK 512 kHz, CHOP toggling on CLK falling edges every 8 clocks, kit drivers
+vclock clocksource 0 pulse(0 {vdd} {tclock0} 5n 5n {tclk/2-5n} {tclk})
+vchop chopsource 0 pulse(0 {vdd} {tclock0+tclk/2} 5n 5n {8*tclk-5n} {16*tclk})
+vtest testsource 0 0
+vcode codesource 0 0
+xclockdriver clocksource 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
+xchopdriver chopsource 0 0 vbench vbench chop sky130_fd_sc_hd__buf_2
+xtestdriver testsource 0 0 vbench vbench testen sky130_fd_sc_hd__buf_1
+xcodedriver codesource 0 0 vbench vbench tcode sky130_fd_sc_hd__buf_1
+
+xdut inp inn clk chop ibias testen tcode dout togglep togglen vdda vddd 0 frontend
+
+* next stages: a capture flop on DOUT, the test-mode counter's inputs on the toggles
+xcapture clk dout 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
+xloadp togglep 0 0 vbench vbench togglepload sky130_fd_sc_hd__inv_1
+xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
+
+.tran 20n {tend} 0 100n uic
+* values the control block reads
+.csparam vin={vin}
+.csparam vdd={vdd}
+.csparam tclk={tclk}
+.csparam tcount={tcount}
+.csparam tend={tend}
+
+.save v(dout) v(vddd) v(togglep) v(togglen) i(vsupply)
+
+.control
+run
+
+* density over 256 clocks, and over each half as a lock check
+meas tran doutavg avg v(dout) from=$&tcount to=$&tend
+meas tran logicavg avg v(vddd) from=$&tcount to=$&tend
+let tmid = tcount + 128*tclk
+meas tran firsthalf avg v(dout) from=$&tcount to=$&tmid
+meas tran secondhalf avg v(dout) from=$&tmid to=$&tend
+let density = doutavg/logicavg
+let halfgap = abs(firsthalf - secondhalf)/logicavg
+
+* both oscillators still running at the end of the record
+meas tran lastp when v(togglep)=0.9 cross=last
+meas tran lastn when v(togglen)=0.9 cross=last
+let running = (lastp gt tend - 10*tclk) & (lastn gt tend - 10*tclk)
+let locked = running & (halfgap lt 0.1)
+
+let ideal = (1 + vin/0.02)/2
+let density_error = abs(density - ideal)
+if locked = 0
+  let density_error = 1
+end
+
+* power from the supply, ibias included, over the counted clocks
+meas tran isupply avg i(vsupply) from=$&tcount to=$&tend
+let power_uw = -isupply*vdd*1e6
+
+echo "density = $&density"
+echo "locked = $&locked"
+echo "density_error = $&density_error"
+echo "power_uw = $&power_uw"
+.endc
+.end

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+specification and the plan, and who worked concrete cases through it by hand.
+A second review of the plan added four cases. Every finding is listed here with
+its fix and the test or run that covers it. A run that is not built yet is
+named as later work and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A free-running sampled-XOR quantizer gives 45 to 58 dB SNDR away from
+       exactly fs/2 and fs, and f0 moves by -19 % to +25 % at the crossings.
+     - blocker
+     - The quantizer study comes first, with comparator dead time and chop
+       timing in the event model. f0 is placed for the best worst case. The
+       common-mode phase lock to CLK is the remedy where no placement passes.
+     - ``make study`` (``doc/quantizer.rst``); ``model_sndr`` once the model
+       exists (pending).
+   * - The Gm stack does not fit at ss_cold when the vcm replica runs at the
+       pair's current density.
+     - blocker
+     - pfet_01v8_lvt only, replica at about 1/8 of the pair's density, wells
+       on the sources, tail VDSsat at most 0.1 V.
+     - ``headroom`` bench at tt, ss_cold and ff_hot (``doc/headroom.rst``);
+       ``loop_density`` at ss_cold.
+   * - Unchopped mirrors alone break the 6 uVrms noise row.
+     - blocker
+     - The output chopper sits at the mirror drains under the cascodes, so the
+       mirrors, bleed and DAC are chopped.
+     - ``input_noise`` at every corner, with each group's thermal and 1/f
+       share.
+   * - Mirror and DAC offset sit inside the Gm offset row.
+     - blocker
+     - The same move. The DAC polarity is data XOR chop.
+     - ``gm_offset``, 10 samples.
+   * - DAC noise is counted nowhere.
+     - major
+     - DAC inside the chopper, sinks of 120 um^2 or more, DAC lines in the
+       noise bench.
+     - ``input_noise`` (group ``dac``).
+   * - The crossings move f0 into the quantizer's holes.
+     - major
+     - The comparator trips at a fixed drop below vdda, which removes the
+       supply part of the spread. The study covers the rest.
+     - ``make study``; the ``oscillator`` bench prints f0/fs at each corner.
+   * - P/N mismatch of the drawn core moves the density.
+     - major
+     - A 0.2 % budget line and mirror-symmetric timing nets.
+     - The ``oscillator`` bench prints fP - fN; on the extracted core once it
+       is drawn (pending).
+   * - COUNT cannot resolve 3 % of gain with rising edges and RZ on.
+     - minor
+     - Count both toggle edges and bypass RZ in test mode. The retimer already
+       bypasses RZ when TESTEN is high.
+     - ``testmode_gain`` (stretch, pending).
+   * - Beyond full scale the loop slips and folds back toward mid-scale.
+     - minor
+     - The datasheet states it.
+     - A recorded loop run at +-30 mV (later work, pending).
+   * - The pair's pre-chop offset eats full scale.
+     - minor
+     - At least 100 um^2 a pair device.
+     - The ``offset`` bench prints the offset before chopping.
+   * - The toggle flop needs a sharp clock.
+     - minor
+     - The pulse stage is not starved.
+     - The ``oscillator`` bench prints the pulse transition time.
