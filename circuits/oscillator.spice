@@ -1,9 +1,11 @@
 * Current-controlled relaxation oscillator (CCRxO)
 .subckt oscillator ctrl pulse vbn vdda vss
 
-* timing capacitor, 8 units of 153 fF
-* C_T sets f0 as a count of units (1.22 pF gives 205 kHz at 0.22 uA, tt); the bottom plate goes to vdda
-* so that supply steps move ctrl together with the trip point
+* timing capacitor, 20 units of 153 fF
+* 3.06 pF holds the DAC's phase step to about 0.07 of a cycle per clock (200 nA for
+* 977 ns against C_T times the 0.87 V trip depth), so the loop keeps its lock out to
+* 0.75 of full scale. The bottom plate goes to vdda so that supply steps move ctrl
+* together with the trip point.
 xunit1 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit2 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit3 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
@@ -12,6 +14,18 @@ xunit5 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit6 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit7 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit8 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit9 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit10 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit11 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit12 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit13 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit14 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit15 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit16 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit17 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit18 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit19 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+xunit20 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 
 * comparator
 * trip device, static trip 0.84 V below vdda at 100 nA (tt delay table), at every supply
