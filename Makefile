@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/frontend.toml
 
-.PHONY: test pytest signoff pending loop tables study
+.PHONY: test pytest signoff pending loop tables study headroom
 
 # the README's test command: every step runs, and any failure fails it
 test:
@@ -31,3 +31,7 @@ tables:
 
 study:
 	$(PYTHON) -m model.study
+
+# operating point and margins of bias and gm_stage (no row; figures go to doc/headroom.rst)
+headroom:
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner; done

@@ -38,6 +38,11 @@ xcapture clk dout 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
 xloadp togglep 0 0 vbench vbench togglepload sky130_fd_sc_hd__inv_1
 xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 
+* The kit flops carry no junction capacitance, and at ngspice's default tolerances
+* the solver steps over the oscillators' pulse edges, so the toggle flops toggled
+* twice or not at all. Gear with these tolerances resolves every edge (checked
+* pulse by pulse against the toggles); KLU keeps the run short.
+.options method=gear reltol=1e-4 chgtol=1e-16 klu
 .tran 20n {tend} 0 100n uic
 * values the control block reads
 .csparam vin={vin}

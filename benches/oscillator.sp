@@ -5,7 +5,7 @@ oscillator: pair on a bench mirror at 11 control currents, toggle flop loads
 * each control current gets a window sized from the tt period at 0.22 uA, with 35% margin
 * for the slow corner; the first 1.5 periods of a window settle and the next nper are counted
 .param tramp = 2u
-.param tperiod = 4.88u
+.param tperiod = 12.5u
 .param nper = 5
 .param slots = {1.35*(nper + 1.5)*tperiod*0.22}
 .param w1 = {tramp + 8u}

@@ -48,15 +48,15 @@ xfirep fire trip vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.1
 xfiren fire trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xarmedp armed fire vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xarmedn armed fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-* reset gate driver, twice minimum for the 3 um switch gate
-xgatep resetb armed vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-xgaten resetb armed vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+* reset gate driver, four times minimum for the 8 um switch gate
+xgatep resetb armed vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
+xgaten resetb armed vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94
 * pulse driver, 2:1 PMOS for even edges into the toggle flop clock
 xpulsep pulse resetb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xpulsen pulse resetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* reset switch, returns 1.22 pF to vdda within about 5 ns at tt
-xreset ctrl resetb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* reset switch, returns 3.06 pF to vdda within about 5 ns at tt
+xreset ctrl resetb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * reset width delay
 * an L=4 inverter into an L=4 load holds the reset on for about 9 ns at tt
