@@ -56,7 +56,7 @@ xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 .control
 run
 
-* density over 256 clocks, and over each half as a lock check
+* density over 256 clocks, and over each half
 meas tran doutavg avg v(dout) from=$&tcount to=$&tend
 meas tran logicavg avg v(vddd) from=$&tcount to=$&tend
 let tmid = tcount + 128*tclk
@@ -65,11 +65,22 @@ meas tran secondhalf avg v(dout) from=$&tmid to=$&tend
 let density = doutavg/logicavg
 let halfgap = abs(firsthalf - secondhalf)/logicavg
 
-* both oscillators still running at the end of the record
-meas tran lastp when v(togglep)=0.9 cross=last
-meas tran lastn when v(togglen)=0.9 cross=last
-let running = (lastp gt tend - 10*tclk) & (lastn gt tend - 10*tclk)
-let locked = running & (halfgap lt 0.1)
+* lock: in the counted window both oscillators make the same number of cycles,
+* give or take one, so each toggle's edges are counted from the waveform
+let inwindow = time ge tcount
+let points = length(inwindow)
+let last = points - 1
+let before = last - 1
+let counted = inwindow[1,$&last]
+let highp = v(togglep) gt 0.9
+let highn = v(togglen) gt 0.9
+let edgesp = mean(abs(highp[1,$&last] - highp[0,$&before])*counted)*length(counted)
+let edgesn = mean(abs(highn[1,$&last] - highn[0,$&before])*counted)*length(counted)
+let window = tend - tcount
+let fp_khz = edgesp/window/1e3
+let fn_khz = edgesn/window/1e3
+let slip = abs(edgesp - edgesn)
+let locked = (edgesp gt 10) & (slip le 2)
 
 let ideal = (1 + vin/0.02)/2
 let density_error = abs(density - ideal)
@@ -83,6 +94,9 @@ let power_uw = -isupply*vdd*1e6
 
 echo "density = $&density"
 echo "locked = $&locked"
+echo "fp_khz = $&fp_khz"
+echo "fn_khz = $&fn_khz"
+echo "halfgap = $&halfgap"
 echo "density_error = $&density_error"
 echo "power_uw = $&power_uw"
 .endc

@@ -75,3 +75,54 @@ First review
      - minor
      - The pulse stage is not starved.
      - The ``oscillator`` bench prints the pulse transition time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - CHOP toggles on CLK falling edges, as the DAC pulse ends. The DAC
+       current still decays through the sum-node pole, and on every eighth
+       clock the output chopper sends that tail to the wrong oscillator.
+     - major
+     - Fixed. The retimer retimes CHOP to CLK rising edges (a kit flop), so
+       the chopper swaps at the end of the zero half, when the balanced RZ
+       current leaves no differential tail. The event model carries the
+       sum-node pole and both chop timings.
+     - ``make study``: at the chosen placement CLK fall gives 47.2 dB and
+       CLK rise 54.7 dB. The real-number model must carry the pole too
+       (pending).
+   * - The free-running quantizer cannot reach 60 dB, and the phase lock that
+       would fix it is deferred.
+     - blocker
+     - Open. The study confirms that no free-running placement reaches
+       63 dB (best 59.2 dB at a single point, 51.8 dB over the locked
+       corners at the chosen placement). The common-mode phase lock is not
+       designed yet. It changes the bias, the ports and the drawn core, so it
+       must land before the oscillator core is drawn.
+     - ``phase_lock`` and ``frontend:spec:model_sndr`` in
+       ``signoff/pending``.
+   * - Charge lost from comparator trip to the end of reset adds noise that an
+       ideal study leaves out.
+     - major
+     - Fixed in the study. The event model loses the control current's
+       charge, DAC included, from each wrap for t_dead, and the overshoot past
+       the wrap. At the chosen placement up to 100 ns costs at most 2 dB, so
+       100 ns is the comparator's limit. The oscillator's reset is set by its
+       own delay stage, not by the starved comparator.
+     - ``make study`` (dead-time table); the ``oscillator`` bench prints
+       ``dead_ns`` (12 ns at tt).
+   * - COUNT has no defined start, hold or valid time, so a tester can read a
+       stale or mixed count.
+     - major
+     - Not built yet. The rule is part of the test-mode item: each TESTEN
+       rise starts one window after a stated settling count, COUNT then
+       holds and is flagged valid, and TESTEN must be low between codes. The
+       self-checking bench must run that sequence.
+     - ``testmode`` in ``signoff/pending``.

@@ -124,6 +124,23 @@ loop holds from -20 to +17.5 mV, and the error at +20 mV (full scale) is 0.077. 
 specification's density rows at ±10 mV are not affected, but the datasheet must state the usable
 range once the placement is final.
 
+The transistor loop
+-------------------
+
+The first transistor loop lands on this placement. With the pair's gm of 5.05 uS the DAC units are
+106 nA (I_D = 212 nA), the oscillators run at about 0.2 uA each, so g is about 1.0, and
+``signoff sim signoff/frontend.toml oscillator --corner tt`` gives f0 = 79.8 kHz, or 0.156 fs.
+
+What sets C_T there is the phase step of one DAC pulse, k0 = I_D·(T/2)/(C_T·ΔV), where ΔV is the
+trip depth (0.87 V at tt). It equals g·(f0/fs)/2. The sampled XOR is a triangle in the phase
+difference, rising over the first cycle and falling over the second, and the loop is pulled back
+only while the phase difference stays below 2 - d at a density d. A zero at density d adds
+k0·(1 + vin/FS), so at +15 mV (d = 0.875) the step must stay well below 0.25/1.75, about 0.14. The
+first cut with C_T = 1.22 pF had k0 = 0.18 and slipped at +15 mV. With C_T = 3.06 pF, k0 is about
+0.07, and the loop bench locks at +15 mV. The same mechanism is a likely cause of the lost lock at
+-15 mV in the ideal loop at f0/fs = 0.40 and g = 0.73 above (k0 = 0.146), but we have not checked
+why only one sign is affected there.
+
 Measurements
 ------------
 
