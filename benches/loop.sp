@@ -39,9 +39,9 @@ xloadp togglep 0 0 vbench vbench togglepload sky130_fd_sc_hd__inv_1
 xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 
 * The kit flops carry no junction capacitance, and at ngspice's default tolerances
-* the solver steps over the oscillators' pulse edges, so the toggle flops toggled
-* twice or not at all. Gear with these tolerances resolves every edge (checked
-* pulse by pulse against the toggles); KLU keeps the run short.
+* the solver stepped over the oscillators' pulse edges, so the toggle flops toggled
+* twice or not at all. Gear with these tolerances gave one toggle a pulse over the
+* first 80 us of this loop and over 200 us of one oscillator; KLU keeps it near 12 min.
 .options method=gear reltol=1e-4 chgtol=1e-16 klu
 .tran 20n {tend} 0 100n uic
 * values the control block reads

@@ -28,10 +28,10 @@ xunit19 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit20 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 
 * comparator
-* trip device, static trip 0.84 V below vdda at 100 nA (tt delay table), at every supply
+* trip device, static trip 0.85 V below vdda at 100 nA (tt delay table), at every supply
 xtrip trip ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* starving sink, 100 nA for a 115 ns delay at 0.22 uA (tt table): five vbn diode units
-* (W=0.55 L=16 at 500 nA) in series
+* starving sink, 100 nA: five vbn diode units (W=0.55 L=16 at 500 nA) in series. The
+* 400 ns delay at 0.22 uA (tt table) deepens the trip by only 30 mV, as the ramp runs on.
 xstarve1 trip vbn starve1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 xstarve2 starve1 vbn starve2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 xstarve3 starve2 vbn starve3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68

@@ -29,8 +29,10 @@ First review
    * - The Gm stack does not fit at ss_cold when the vcm replica runs at the
        pair's current density.
      - blocker
-     - pfet_01v8_lvt only, replica at about 1/8 of the pair's density, wells
-       on the sources, tail VDSsat at most 0.1 V.
+     - pfet_01v8_lvt only, wells on the sources, tail VDSsat at most 0.1 V.
+       The replica runs at about 1/4 of the pair's density, not 1/8: at 1/8
+       the pair kept only 23 mV of margin at ff_hot against its 50 mV line,
+       while at 1/4 the tail still has 0.24 V at ss_cold.
      - ``headroom`` bench at tt, ss_cold and ff_hot (``doc/headroom.rst``);
        ``loop_density`` at ss_cold.
    * - Unchopped mirrors alone break the 6 uVrms noise row.

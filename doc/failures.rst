@@ -61,3 +61,13 @@ feedback each left wrong toggles. Fix: the loop bench runs with
 ``method=gear reltol=1e-4 chgtol=1e-16``, which gave 14 pulses and 15 toggle
 edges (one at power-up) on the same test and a correct count over the first
 80 us of the loop. KLU keeps that run at about 12 minutes.
+
+Loop misses at ff_hot (open)
+----------------------------
+
+At ff_hot the loop slips at -10 mV (P at 118 kHz against N at 130 kHz over the counted clocks), and
+at +10 mV it locks but reads 0.687 instead of 0.75, a gain about 25 % low (``.ci/run``,
+2026-12-21). Two known causes point the same way but do not explain all of it. The pair's gm/ID
+falls from 10.4 to 8.8 while the DAC current stays fixed, which lowers the gain by about 15 %. The
+trip depth (0.76 V) and the MIM corner also raise the DAC's phase step by about 30 %. The cause is
+not found yet, and the row stays open.

@@ -37,14 +37,16 @@ Ports
 Circuit
 -------
 
-The timing capacitor is eight cap_mim_m3_1 units of 8.57 um by 8.57 um (153 fF each, 1.22 pF in
-all), with the bottom plate on vdda. C_T is a count of units, so the quantizer study can move f0 by
-changing the count. Sixteen units for the pair fit a 4 by 4 common-centroid array when the core is
-drawn.
+The timing capacitor is twenty cap_mim_m3_1 units of 8.57 um by 8.57 um (153 fF each, 3.06 pF in
+all), with the bottom plate on vdda. C_T is a count of units. The count is set by the DAC's phase
+step, not by f0 alone: one RZ pulse of I_D = 212 nA for 977 ns must move the phase difference by no
+more than about 0.07 of a cycle, or the loop slips near full scale (the quantizer study's section on
+the transistor loop). An earlier cut had eight units (1.22 pF, f0 = 205 kHz) and slipped at +15 mV.
+The forty units of the pair fit an 8 by 5 common-centroid array when the core is drawn.
 
 The comparator's first stage is a pfet_01v8 (W=1, L=0.5) whose source is vdda and whose gate is
-``ctrl``, against an nfet_01v8 sink (W=1, L=4) on vbn. We assume the bias block's vbn diode is an
-nfet_01v8 of W=5, L=4 at 500 nA, so the sink takes 100 nA. The trip node rises when the PMOS carries
+``ctrl``, against an nfet_01v8 sink on vbn. The sink is five of the bias block's vbn units
+(W=0.55, L=16, 500 nA) in series, so it takes 100 nA. The trip node rises when the PMOS carries
 more than the sink, which happens at a fixed VSG (0.86 V at tt). The trip point is therefore measured
 from vdda, and f0 does not move with the supply. The crossbar current of this stage can never exceed
 the sink's 100 nA, and it flows only near the end of each ramp.
@@ -53,8 +55,8 @@ A weak PMOS latch (W=0.42, L=0.5) from the ``fire`` node back to the trip node m
 regenerative. Without it, the reset switch starts to conduct while the trip node is still moving,
 and the loop settles into a slow linear equilibrium instead of oscillating. Three minimum inverters
 follow (``fire``, ``armed``, ``resetb``), so the reset gate and ``pulse`` switch only after the latch
-has snapped. ``resetb`` drives the reset switch (pfet_01v8, W=3, L=0.15, about 0.4 mA) and the pulse
-driver, which is not starved because the kit DFF accepts at most 1.5 ns of clock transition.
+has snapped. ``resetb`` drives the reset switch (pfet_01v8, W=8, L=0.15, about 1 mA) through a gate driver four
+times minimum, and the pulse driver, which is not starved because the kit DFF accepts at most 1.5 ns of clock transition.
 
 The reset width is set by an inverter of L=4 devices loaded by another L=4 inverter, about 9 ns at
 tt. After it, ``clear`` turns on a minimum NMOS that pulls the trip node down against the latch,
@@ -73,10 +75,11 @@ vbn diode fed 250, 500 and 1000 nA, and writes ``tables/delay_tt.csv``, ``delay_
 ``delay_ff_hot.csv``. Each row gives the ramp slope, the trip depth below vdda (dynamic, and static
 from a DC sweep of the first stage alone), the delay from the ramp crossing the static trip point to
 the trip node crossing vdda/2, the dead time and the frequency. The tables use the kit's nominal
-MIM cap at every corner. We chose the 100 nA sink from these tables. At tt the delay is 150 ns at
-0.10 uA and 96 ns at 0.35 uA, but the ramp keeps running during it, so it only deepens the trip by 14 to 30 mV (0.854 to 0.869 V below vdda over the range). Doubling
-the sink roughly halves the delay and deepens the static trip by 40 mV. The dead time (12.2 ns at tt)
-does not depend on the sink, because the reset width delay sets it.
+MIM cap at every corner. We chose the 100 nA sink from these tables. At tt the delay is 504 ns at
+0.10 uA and 335 ns at 0.35 uA on the 3.06 pF ramp, but the ramp keeps running during it, so it only
+deepens the trip by 20 to 42 mV (0.874 to 0.896 V below vdda over the range, against 0.854 V static).
+Doubling the sink shortens the delay by about 30 % and deepens the static trip by 43 mV. The dead time
+(12.2 ns at tt) does not depend on the sink, because the reset width delay sets it.
 
 Testbench
 ---------
@@ -86,7 +89,7 @@ W=1, L=1), as at the gm_stage outputs, and steps both control currents through 1
 to 0.35 uA. The cascode gate comes from two stacked L=8 diodes at 500 nA (vcas near 1 V), which
 keeps the mirror ratio within 0.3 % over the sweep. Each ``pulse`` clocks a sky130_fd_sc_hd__dfxbp_1
 with D tied to Q_N on its own vddd. vdda and vddd come from {vdd} through 10 ohm each, and vbn comes
-from an nfet_01v8 diode (W=5, L=4) fed 500 nA. The run starts from a supply ramp with ``uic``.
+from the bias block fed 500 nA. The run starts from a supply ramp with ``uic``.
 
 Each window settles for 1.5 periods and then times five periods where ``ctrl`` falls through
 vdda - 0.45 V. The ramp is linear there, so interpolation across the 20 ns maximum step is exact.
@@ -96,7 +99,7 @@ oscillators differed by up to 0.1 %, and with 1e-4 they agree to the printed dig
 the two oscillators' ``nonlinearity_pct`` (largest departure from the least-squares line over the
 fitted span, from ``tools/measure.py``). A second, short run at 0.22 uA with a 0.5 ns step gives the
 pulse edges and the dead time, because the long run's step blurs the 10 % point of a sub-ns edge.
-One corner takes about 1 minute.
+One corner takes about 3 minutes.
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -119,8 +122,8 @@ One corner takes about 1 minute.
 Results
 -------
 
-Schematic, from ``signoff sim signoff/frontend.toml oscillator --corner CORNER`` at each corner (the
-signoff corners include the MIM cap's high and low corners at ss_cold and ff_hot).
+Schematic, from the full ``signoff run signoff/frontend.toml`` on 2026-12-21 (the corners include
+the MIM cap's high and low corners at ss_cold and ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -133,47 +136,49 @@ signoff corners include the MIM cap's high and low corners at ss_cold and ff_hot
      - Pulse edge (ns)
      - Pair supply (uA)
    * - tt
-     - 204.6
-     - 0.400
-     - 0.23
-     - 12.3
-     - 0.08
-     - 0.52
+     - 79.8
+     - 0.156
+     - 0.30
+     - 12.2
+     - 0.06
+     - 0.48
    * - ss_cold
-     - 166.1
-     - 0.324
-     - 0.34
-     - 18.4
-     - 0.11
-     - 0.47
-   * - ff_hot
-     - 265.4
-     - 0.518
-     - 0.33
-     - 9.0
+     - 64.5
+     - 0.126
+     - 0.23
+     - 18.7
      - 0.07
-     - 0.74
+     - 0.46
+   * - ff_hot
+     - 102.8
+     - 0.201
+     - 0.39
+     - 8.9
+     - 0.05
+     - 0.58
 
-At 0.10 and 0.35 uA the tt frequencies are 94.2 and 322.5 kHz. The frequency per unit current falls
-by about 2 % over the range, mostly from the fixed dead time and the comparator's slope-dependent
-overshoot, and the departure from the line stays under 0.35 % at every corner. The pair's supply
-current less the two 0.22 uA control currents is the comparators and logic, about 40 nA per
-oscillator at tt.
+The departure from the line stays under 0.4 % at every corner. The frequency per unit current falls
+slightly over the range, mostly from the fixed dead time and the comparator's slope-dependent
+overshoot. The pair's supply current less the two 0.22 uA control currents is the comparators and
+logic, about 20 nA per oscillator at tt. ``mismatch_pct`` prints 0.04 % at ff_hot on the schematic,
+which is the bench's own timing resolution, not mismatch.
 
 Corner spread of f0
 -------------------
 
-f0 moves by -19 % at ss_cold and +30 % at ff_hot. The supply does not contribute, but the MIM cap's
-corner (+11.5 % at ss_cold, -11 % at ff_hot) and the trip depth (0.93 V at ss_cold, 0.86 V at tt and 0.76 V
-at ff_hot at 0.22 uA) move f0 in the same direction at each locked corner. A trip point at a fixed fraction of vdda
-would cancel most of the cap corner at the locked corners (vdda is low where the cap is high), but
-it moves f0 by -19 % to +25 % at the supply crossings. The quantizer study must cover this spread,
-with a coarse C_T trim (units switched in, as in the reference design's section IV.A) or the phase
-lock as remedies. Note that ff_hot at 0.518 fs sits inside the hole near fs/2.
+f0 moves by -19 % at ss_cold and +29 % at ff_hot. The supply does not contribute, but the MIM cap's
+corner (+11.5 % at ss_cold, -11 % at ff_hot) and the trip depth (0.93 V at ss_cold, 0.86 V at tt and
+0.76 V at ff_hot at 0.22 uA) move f0 in the same direction at each locked corner. A trip point at a
+fixed fraction of vdda would cancel most of the cap corner at the locked corners (vdda is low where
+the cap is high), but it would move f0 by -19 % to +25 % at the supply crossings. At ff_hot the
+bench's f0 at 0.22 uA is 0.20 fs, next to the quantizer's hole at 1/5. In the loop the oscillators
+run faster there (118 kHz, 0.23 fs), because the mirrors carry more current, and the loop misses its
+density row. A coarse C_T trim (units switched in, as in the reference design's section IV.A) or
+the phase lock are the remedies for the spread.
 
 Limits of this cut
 ------------------
 
 The lowest ``ctrl`` level is about vdda - 0.93 V at ss_cold (0.69 V), and the gm_stage cascodes must
-stay saturated down to it. Only the schematic has been simulated, with no wire loads on ``ctrl``,
-and no mismatch samples or supply crossings were run.
+stay saturated down to it. Only the schematic has been simulated. No mismatch samples or supply
+crossings were run on this block.

@@ -13,7 +13,7 @@ CIRCUIT = ROOT / "circuits" / "oscillator.spice"
 CONTROL_NA = (100, 160, 220, 280, 350)
 IBIAS_NA = (250, 500, 1000)
 STARVE_RATIO = 1 / 5
-CHARGE_PER_PERIOD = 0.22e-6 / 205e3
+CHARGE_PER_PERIOD = 0.22e-6 / 80e3
 COLUMNS = ("ibias_na", "starve_na", "control_na", "slope_v_per_us", "trip_below_vdda_v",
            "static_trip_below_vdda_v", "delay_ns", "dead_ns", "frequency_khz")
 
@@ -22,7 +22,7 @@ BIAS = """
 vsupply vdd 0 pwl(0 0 1u {vdd})
 rfeed vdd vdda 10
 ibias vdd vbn dc 500n
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 """
 
 # the comparator's first stage alone, for its static trip point
@@ -30,9 +30,13 @@ STATIC = """
 vstatic vdda_s 0 {vdd}
 vramp ramp 0 {vdd}
 ibias_s vdda_s vbn_s dc 500n
-xdiode_s vbn_s vbn_s 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdiode_s vbn_s vbn_s 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 xtrip_s trip_s ramp vdda_s vdda_s sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xstarve_s trip_s vbn_s 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstarve_s1 trip_s vbn_s s1 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xstarve_s2 s1 vbn_s s2 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xstarve_s3 s2 vbn_s s3 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xstarve_s4 s3 vbn_s s4 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xstarve_s5 s4 vbn_s 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 """
 
 

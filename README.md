@@ -24,16 +24,15 @@ inp, inn ---+--> input chopper --> PMOS pair --> sump, sumn --> NMOS mirrors -->
 
 The first transistor cut works at the typical corner: the whole loop locks
 from a supply ramp and its DOUT density follows the input. The table comes
-from `spec/table.md` of the full `signoff run signoff/frontend.toml` on
-2026-12-21 (schematic netlists, since nothing is drawn yet). The verdict of
-that run was SIGNOFF FAIL, because rows were not yet listed as open; every row
-that misses is now in `signoff/pending`.
+from `spec/table.md` of `.ci/run` on a clean clone on 2026-12-21 (schematic
+netlists, since nothing is drawn yet). Its verdict was SIGNOFF OPEN: every
+row that misses is in `signoff/pending`, so nothing here is signed off yet.
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
 | loop_typical: density error at -15, 0, +15 mV | at most 0.04 | 0.00097 | tt, 0 mV | schematic | met |
 | power | at most 12 uW | 4.87 uW | tt, 0 mV | schematic | met |
-| loop_density: density error at -10, +10 mV | at most 0.04 | 0.18 | ff_hot, -10 mV | schematic (core not drawn) | missed at ff_hot; tt 0.0028, ss_cold 0.0040 |
+| loop_density: density error at -10, +10 mV | at most 0.04 | 1 (loop slips) | ff_hot, -10 mV | schematic (core not drawn) | missed at ff_hot; tt 0.0028, ss_cold 0.0040 |
 | oscillator_linearity | at most 2 % | 0.39 % | ff_hot | schematic (core not drawn) | met |
 | gm_offset, 10 samples | at most 200 uV | 66.6 uV | tt, sample 3 | schematic | met |
 | input_noise, estimate from .noise | at most 6 uVrms | 4.98 uVrms | ff_hot | schematic | met |
@@ -43,9 +42,10 @@ that misses is now in `signoff/pending`.
 | model_sfdr (stretch) | at least 70 dB | | | model | not built |
 | testmode_gain (stretch) | at most 3 % | | | | not built |
 
-At tt the oscillators run at 79.8 kHz (0.156 fs) and the loop's density is
-0.87496 at +15 mV against an ideal 0.875. At ff_hot f0 rises to 0.20 fs, into
-the quantizer's hole at 1/5, and the loop slips at -10 mV. The quantizer study
+At tt the oscillator bench gives f0 = 79.8 kHz (0.156 fs) at 0.22 uA, and the
+loop's density is 0.87496 at +15 mV against an ideal 0.875. At ff_hot the loop
+slips at -10 mV and its gain is about 25 % low at +10 mV, which is not yet
+analysed. The quantizer study
 (`doc/quantizer.rst`) shows that no free-running placement of f0 reaches the
 SNDR row, so a phase lock of the oscillators to CLK is the next design step.
 
