@@ -21,7 +21,9 @@ The pair came out at gm = 5.05 uS (a DC sweep of bias and gm_stage at tt,
 101.6 nA of differential output current at 20 mV) against the plan's 4 uS,
 because noise at ff_hot needed a wider pair. With 80 nA DAC units full scale
 was gm/I_D = 16 mV, and the loop slipped at +15 mV. Fix: 100 nA units
-(I_D = 200 nA), so gm times 20 mV equals I_D/2 again.
+(I_D = 200 nA), so gm times 20 mV equals I_D/2 again. The loop bench then read
+a gain about 6 % high at tt, from the charge that the sum-node pole and the
+reset take from each RZ pulse, so the units were trimmed to 106 nA.
 
 DAC phase step too large for the XOR quantizer
 ----------------------------------------------

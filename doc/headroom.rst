@@ -11,7 +11,8 @@ against the mirror diode's VGS). These two cases set the sizes.
 The figures below come from ``signoff sim signoff/frontend.toml headroom --corner CORNER`` for
 CORNER in tt, ss_cold and ff_hot. The testbench holds the input shorted through the 10 kohm source
 network, the choppers straight and the DAC in its zero state. The timing nodes are held at
-vdd/2, about the comparator trip point, which is the lowest voltage the cascodes see in a ramp.
+vdd/2. The comparator trips about 0.93 V below vdda at ss_cold (0.69 V), so the cascode margin
+at the bottom of a ramp there is about 0.12 V less than the table shows.
 VDSsat is the BSIM4 value of the operating point. Margins are VDS (or VSD) minus VDSsat, and
 overdrives are VGS minus VTH of the conducting switch.
 
