@@ -13,7 +13,7 @@ rn sn inn 10k
 
 * chopper straight, DAC in its zero state
 xb ibias vbp vbn vcas vcm vdda 0 bias
-xg inp inn vcm 0 vddd vbp vbn vcas sump sumn outp outn vdda 0 gm_stage
+xg inp inn vcm 0 vddd vbp vbn vcas vbn sump sumn outp outn vdda 0 gm_stage
 xd sump sumn vddd 0 vbn vdda 0 dac
 
 * The timing nodes are held at the comparator trip point (about vdd/2), the

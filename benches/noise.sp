@@ -23,7 +23,7 @@ gpoly_inn inn vcm inn vcm -5e-7
 
 * ngspice has no periodic noise, so the choppers are held straight (chop low)
 xb ibias vbp vbn vcas vcm vdda 0 bias
-xg inp inn vcm 0 vddd vbp vbn vcas sump sumn outp outn vdda 0 gm_stage
+xg inp inn vcm 0 vddd vbp vbn vcas vbn sump sumn outp outn vdda 0 gm_stage
 xd sump sumn vddd 0 vbn vdda 0 dac
 
 * noiseless current-to-voltage load at the trip point

@@ -23,7 +23,7 @@ xunitb vddd 0 0 vddd vddd unitb sky130_fd_sc_hd__inv_1
 
 * front end under test
 xb ibias vbp vbn vcas vcm vdda 0 bias
-xg inp inn vcm chopx chopbx vbp vbn vcas sump sumn outp outn vdda 0 gm_stage
+xg inp inn vcm chopx chopbx vbp vbn vcas vbn sump sumn outp outn vdda 0 gm_stage
 xd sump sumn unita unitb vbn vdda 0 dac
 
 * oscillator load through ammeters

@@ -2,7 +2,7 @@
 .subckt frontend inp inn clk chop ibias testen tcode dout togglep togglen vdda vddd vss
 
 xbias ibias vbp vbn vcas vcm vdda vss bias
-xgm inp inn vcm chopx chopbx vbp vbn vcas sump sumn outp outn vdda vss gm_stage
+xgm inp inn vcm chopx chopbx vbp vbn vcas vtune sump sumn outp outn vdda vss gm_stage
 xdac sump sumn unita unitb vbn vdda vss dac
 xcore outp outn pulsep pulsen vbn vdda vss oscillator_pair
 xretimer pulsep pulsen clk chop testen tcode dout unita unitb chopx chopbx togglep togglen vddd vss retimer

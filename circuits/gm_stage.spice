@@ -1,5 +1,5 @@
 * Chopped PMOS-input transconductor with demodulating mirrors
-.subckt gm_stage inp inn vcm chop chopb vbp vbn vcas sump sumn outp outn vdda vss
+.subckt gm_stage inp inn vcm chop chopb vbp vbn vcas vtune sump sumn outp outn vdda vss
 
 * input bias resistors
 * 2.0 Mohm each: 2000 ohm/sq, weff 0.271 um at w=0.35, so l=271.3 um
@@ -46,6 +46,12 @@ xn_bleed_n2 bn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=16 as=0.1276 ad=0.12
 * mirror outputs, 1:1
 xn_out_p dp sump vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=16 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xn_out_n dn sumn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=16 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* lock sinks, the phase lock's common current
+* one vbn unit each (W=0.55 L=16, gm/ID 4.9), so they carry 500 nA at vtune = vbn. The low
+* gm/ID keeps their thermal noise near 1.4 uVrms input-referred; the chopper takes their 1/f.
+xn_lock_p dp vtune vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_lock_n dn vtune vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 
 * output chopper under the cascodes
 xs_out1 dp chopb cp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
