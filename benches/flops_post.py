@@ -1,0 +1,54 @@
+"""Toggle faults of the flop bench: toggle edges that no oscillator pulse explains."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools import waves  # noqa: E402
+
+NAMES = ("pulsep", "pulsen", "togglep", "togglen")
+SETTINGS = ("vdd", "tclock0", "tend")
+TOGGLE_LAG = 20e-9
+
+
+def read_settings(path):
+    fields = Path(path).read_text().split()
+    if len(fields) != 2 * len(SETTINGS) or tuple(fields[0::2]) != SETTINGS:
+        raise ValueError(f"{path}: expected {' '.join(SETTINGS)} with their values")
+    return {name: float(value) for name, value in zip(fields[0::2], fields[1::2])}
+
+
+def analyse(columns, settings):
+    time = columns["time"]
+    level = settings["vdd"] / 2
+    start = settings["tclock0"]
+    stop = settings["tend"] - TOGGLE_LAG
+    figures = {}
+    faults = 0
+    for side in ("p", "n"):
+        pulses = waves.crossings(time, columns["pulse" + side], level)
+        toggle = columns["toggle" + side]
+        toggles = np.sort(np.concatenate([waves.crossings(time, toggle, level, True),
+                                          waves.crossings(time, toggle, level, False)]))
+        count = waves.count_between(pulses, start, stop)
+        if count < 10:
+            raise ValueError(f"oscillator {side.upper()} made only {count} pulses")
+        figures["pulses_" + side] = count
+        faults += waves.unmatched_toggles(pulses, toggles, TOGGLE_LAG, start, stop)
+    figures["toggle_faults"] = faults
+    return figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    settings = read_settings(folder / "flops_settings.txt")
+    columns = waves.read_wrdata(folder / "flops_waves.txt", NAMES)
+    for name, value in analyse(columns, settings).items():
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,66 @@
+* Common-mode phase lock: two charge pumps, the lock-point offset and the loop filter
+.subckt phase_lock upp dnp upn dnn testen vbn vbp vtune vdda vss
+
+* pump reference, 40 nA
+* 0.4 of a vbp unit (pfet_01v8_lvt W=12.7 L=4 at 100 nA), the same device as the vcas leg
+xp_ref nref vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.08 l=4 as=1.4732 ad=1.4732 ps=10.74 pd=10.74
+* NMOS diode of the pump mirror; L=8 keeps the DN sinks' match to the UP sources under 2 %
+xn_ref nref nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
+* test mode pulls the mirror gate to vss, so the DN sinks and the offset carry nothing and vtune holds
+xn_hold nref testen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* UP sources, 40 nA each, straight from vbp like the reference
+xp_upp supp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.08 l=4 as=1.4732 ad=1.4732 ps=10.74 pd=10.74
+xp_upn supn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=5.08 l=4 as=1.4732 ad=1.4732 ps=10.74 pd=10.74
+
+* DN sinks, 40 nA each, the reference diode repeated
+xn_dnp sdnp nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
+xn_dnn sdnn nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
+
+* pump switches, small for the least charge injection
+* The UP switches are nfet_01v8_lvt: their source sits at vtune, up to 1.1 V, and they still
+* get 0.5 V of gate drive at ss_cold. The DN switches see vtune only on their drain, so they
+* are nfet_01v8 with L=2, which keeps their leakage down.
+xs_upp vtune upp supp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_upn vtune upn supn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_dnp vtune dnp sdnp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_dnn vtune dnn sdnn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* lock-point offset, 0.32 I_cp = 12.8 nA, always on outside test mode
+* Locked to CLK falling alone the mean phase would sit at c = 0.5. This sink asks each clock
+* for 0.32 T of net UP from the two pumps, which moves the lock point to c = 0.34.
+* A switch on run opens it in hold.
+xs_offset vtune run offset vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_offset offset nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* hold pull-ups: in test mode the nodes under the DN and offset switches go to vdda, so each
+* switch is held off by -vtune of gate drive. At VGS = 0 they leaked 0.6 pA each at ff_hot.
+xp_holdp sdnp run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_holdn sdnn run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_holdo offset run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* run = not testen, for the offset switch and the hold pull-ups
+xp_run run testen vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_run run testen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* loop filter: R in series with C1, C2 across
+* With Kv = 1.4 MHz/V (lock sinks at tt) and 2 x 40 nA per cycle of mean phase, C1 = 6.6 pF gives
+* wn = 1.3e5 rad/s (wn T = 0.26), and R = 2 Mohm gives zeta = 0.87. C2 = C1/9 smooths the pump's
+* pulses through R.
+* 2.0 Mohm: 2000 ohm/sq, weff 0.271 um at w=0.35, so l=271.3 um
+xr_zero vtune filter vss sky130_fd_pr__res_xhigh_po_0p35 l=271.3
+* C1 is split four units to vdda and five to vss, so the supply ramp presets the filter
+* to 0.44 vdda, near the lock point at every corner, and the pull-in starts close.
+xc1a1 filter vdda sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1a2 filter vdda sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1a3 filter vdda sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1a4 filter vdda sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b1 filter vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b2 filter vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b3 filter vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b4 filter vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xc1b5 filter vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* C2, 0.74 pF, split the same way in proportion
+xc2a vtune vdda sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xc2b vtune vss sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+.ends phase_lock
