@@ -9,6 +9,11 @@ from pathlib import Path
 CHOP_HZ = 32e3
 BAND = (1.0, 1e3)
 
+# In a data half both DAC units sit on one sum node, so the vbn and DAC 1/f reach the input
+# times the data, whose mean is vin/(2 FS) with RZ. For a -4 dBFS sine its rms is 0.2231.
+DATA_SCALE = 10 ** (-4 / 20) / math.sqrt(2) / 2
+DATA_GROUPS = ("reference", "dac")
+
 # device patterns, first match wins; chopped groups take their 1/f density at CHOP_HZ
 GROUPS = [
     ("source", r"^r[pn]$", False),
@@ -18,9 +23,12 @@ GROUPS = [
     ("switch", r"\.xg\.xs_in", True),
     ("mirror", r"\.xg\.xn_(dio|out)_", True),
     ("bleed", r"\.xg\.xn_bleed_", True),
+    ("lock", r"\.xg\.xn_lock_", True),
+    ("lockbias", r"^m\.xlk\d", False),
     ("dac", r"\.xd\.", True),
     ("cascode", r"\.xg\.(xn_cas|xs_out)", False),
     ("tail", r"\.xg\.xp_tail", False),
+    ("reference", r"\.xb\.xn_ref\d", False),
     ("bias", r"\.xb\.", False),
     ("supply", r"^r[ad]$", False),
 ]
@@ -83,8 +91,11 @@ def group_of(device):
     raise ValueError(f"device {device} belongs to no noise group")
 
 
-def analyse(vectors):
-    """Input-referred power over BAND for each (group, kind)."""
+def analyse(vectors, chopped_flicker=True):
+    """Input-referred power over BAND for each (group, kind).
+
+    With chopped_flicker False every 1/f is integrated over the band, as in a data half.
+    """
     frequency = vectors.get("frequency")
     if not frequency or frequency[0] > BAND[0] or frequency[-1] < CHOP_HZ:
         raise ValueError("the sweep must run from 1 Hz past the chop frequency")
@@ -100,7 +111,7 @@ def analyse(vectors):
         device, kind = found
         group, chopped = group_of(device)
         referred = [value / stage for value, stage in zip(spectrum, gain)]
-        if kind == "flicker" and chopped:
+        if kind == "flicker" and chopped and chopped_flicker:
             power = density_at(frequency, referred, CHOP_HZ) ** 2 * (BAND[1] - BAND[0])
         else:
             power = band_power(frequency, referred, *BAND)
@@ -108,6 +119,20 @@ def analyse(vectors):
     if not shares:
         raise ValueError("no per-device noise in the raw file")
     return shares
+
+
+def data_half(zero, data):
+    """Unscaled input-referred 1/f power of each data group in the data half."""
+    powers = {}
+    for group in DATA_GROUPS:
+        if (group, "flicker") not in data:
+            raise ValueError(f"the data half has no {group} 1/f")
+        powers[group] = data[(group, "flicker")]
+    # The zero half holds the vbn noise in common mode, so a data half that shows no more of
+    # it than the zero half was not steered.
+    if powers["reference"] <= 2 * zero.get(("reference", "flicker"), 0.0):
+        raise ValueError("the data half shows no more vbn 1/f than the zero half; are both DAC units on one sum node?")
+    return powers
 
 
 def main():
@@ -121,6 +146,12 @@ def main():
     if standin > 0:
         print(f"poly_model_noise_ratio = {model / standin:.4g}")
     print(f"noise_uvrms = {math.sqrt(sum(shares.values())) * 1e6:.4g}")
+
+    data = data_half(shares, analyse(read_raw(folder / "noise_data.raw"), chopped_flicker=False))
+    print("data half, both DAC units on sump, 1/f over the band unchopped")
+    for group in DATA_GROUPS:
+        print(f"data_{group}_flicker_uvrms = {math.sqrt(data[group]) * 1e6:.4g}")
+    print(f"dac_reference_uvrms = {DATA_SCALE * math.sqrt(sum(data.values())) * 1e6:.4g}")
     return 0
 
 

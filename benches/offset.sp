@@ -21,9 +21,19 @@ xchopbx chop 0 0 vddd vddd chopbx sky130_fd_sc_hd__inv_2
 xunita 0 0 0 vddd vddd unita sky130_fd_sc_hd__inv_1
 xunitb vddd 0 0 vddd vddd unitb sky130_fd_sc_hd__inv_1
 
+* There is no phase lock here, so vtune comes from a diode copy of one lock sink fed with
+* the lock's tt current (0.38 uA, the oscillator's 0.65 uA less the mirror output).
+ilk vdda vtune 0.38u
+xlk1 vtune vtune ka1 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xlk2 ka1 vtune 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xlk3 vtune vtune kb1 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xlk4 kb1 vtune 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xlk5 vtune vtune kc1 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xlk6 kc1 vtune 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+
 * front end under test
 xb ibias vbp vbn vcas vcm vdda 0 bias
-xg inp inn vcm chopx chopbx vbp vbn vcas vbn sump sumn outp outn vdda 0 gm_stage
+xg inp inn vcm chopx chopbx vbp vbn vcas vtune sump sumn outp outn vdda 0 gm_stage
 xd sump sumn unita unitb vbn vdda 0 dac
 
 * oscillator load through ammeters

@@ -65,3 +65,75 @@ def test_garbled_raw_file_fails(tmp_path):
     path.write_text("Title: noise\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency\n")
     with pytest.raises(ValueError):
         noise_post.read_raw(path)
+
+
+def data_spectra(reference_flicker, dac_flicker):
+    """A data-half sweep at unit gain with a 1/f vbn diode and a 1/f DAC unit."""
+    vectors = {"frequency": FREQUENCY, "inoise_spectrum": [1e-8] * len(FREQUENCY)}
+    vectors["onoise_spectrum"] = [1e-8] * len(FREQUENCY)
+    vectors["onoise.m.xb.xn_ref1.msky130_fd_pr__nfet_01v8.1overf"] = [
+        reference_flicker / math.sqrt(frequency) for frequency in FREQUENCY]
+    vectors["onoise.m.xd.xn_a1.msky130_fd_pr__nfet_01v8.1overf"] = [
+        dac_flicker / math.sqrt(frequency) for frequency in FREQUENCY]
+    return vectors
+
+
+def test_lock_sinks_are_their_own_chopped_group():
+    vectors = spectra(gain=1.0, pair_flicker=1e-6, bleed_thermal=5e-9)
+    vectors["onoise.m.xg.xn_lock_p1.msky130_fd_pr__nfet_01v8.1overf"] = [
+        1e-6 / math.sqrt(frequency) for frequency in FREQUENCY]
+    vectors["onoise.m.xg.xn_lock_n3.msky130_fd_pr__nfet_01v8.id"] = [4e-9] * len(FREQUENCY)
+    shares = noise_post.analyse(vectors)
+    assert shares[("lock", "flicker")] == pytest.approx((1e-6 / math.sqrt(32e3)) ** 2 * 999, rel=1e-6)
+    assert shares[("lock", "thermal")] == pytest.approx((4e-9) ** 2 * 999, rel=1e-6)
+
+
+def test_data_half_flicker_is_integrated_and_scaled():
+    # 1/f power over 1 Hz to 1 kHz is K^2 ln(1000); trapezoids on 20 points a decade are within 0.2 %
+    zero = noise_post.analyse(spectra(gain=1.0, pair_flicker=1e-6, bleed_thermal=5e-9))
+    data = noise_post.data_half(zero, noise_post.analyse(data_spectra(3e-6, 1e-6), chopped_flicker=False))
+    assert data["reference"] == pytest.approx((3e-6) ** 2 * math.log(1e3), rel=2e-3)
+    assert data["dac"] == pytest.approx((1e-6) ** 2 * math.log(1e3), rel=2e-3)
+    assert noise_post.DATA_SCALE == pytest.approx(0.2231, abs=1e-4)
+
+
+def test_data_half_without_the_reference_fails():
+    zero = noise_post.analyse(spectra(gain=1.0, pair_flicker=1e-6, bleed_thermal=5e-9))
+    vectors = data_spectra(3e-6, 1e-6)
+    del vectors["onoise.m.xb.xn_ref1.msky130_fd_pr__nfet_01v8.1overf"]
+    with pytest.raises(ValueError):
+        noise_post.data_half(zero, noise_post.analyse(vectors, chopped_flicker=False))
+
+
+def test_unsteered_data_half_fails():
+    # the same vbn noise in both halves means the DAC was left in its zero state
+    half = noise_post.analyse(data_spectra(3e-6, 1e-6), chopped_flicker=False)
+    with pytest.raises(ValueError):
+        noise_post.data_half(half, half)
+
+
+def test_main_prints_the_scaled_reference(tmp_path, monkeypatch, capsys):
+    def write(path, vectors):
+        names = list(vectors)
+        lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+                 f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCY)}", "Variables:"]
+        lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+        lines.append("Values:")
+        for point in range(len(FREQUENCY)):
+            lines.append(f" {point}\t" + "\n\t".join(f"{vectors[name][point]:.12e}" for name in names))
+        path.write_text("\n".join(lines) + "\n")
+
+    write(tmp_path / "noise.raw", spectra(gain=1.0, pair_flicker=1e-6, bleed_thermal=5e-9))
+    write(tmp_path / "noise_data.raw", data_spectra(3e-6, 1e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise_post.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    expected = 0.2231 * math.sqrt(10e-12 * math.log(1e3)) * 1e6
+    assert float(printed["dac_reference_uvrms"]) == pytest.approx(expected, rel=3e-3)
+
+
+def test_missing_data_half_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "noise.raw").write_text("Title: noise\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises((ValueError, FileNotFoundError)):
+        noise_post.main()
