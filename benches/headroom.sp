@@ -36,6 +36,23 @@ vtn outn trip 0
 vtrip trip vss {vdd-0.87}
 .ends state
 
+* Lock range: the same blocks in the zero state with vtune driven to the ends of the range
+* that the phase lock can reach.
+.subckt range vdda vddd vss vtune=1.0
+ib vdda ibias 500n
+vsrc sp sn 0
+rp sp inp 10k
+rn sn inn 10k
+vua unita vss {vdd}
+vub unitb vss 0
+vtn vtune vss {vtune}
+xb ibias vbp vbn vcas vcm vdda vss bias
+xg inp inn vcm vss vddd vbp vbn vcas vtune sump sumn outp outn vdda vss gm_stage
+xd sump sumn unita unitb vbn vdda vss dac
+vtrip outp vss {vdd-0.87}
+vtrin outn vss {vdd-0.87}
+.ends range
+
 * supplies
 vsup vdd 0 {vdd}
 ra vdd vdda 10
@@ -52,6 +69,9 @@ xhighp vdda vddd 0 state vdiff=20m unit_a=1 unit_b=1 ilock=0.8u
 xhighn vdda vddd 0 state vdiff=-20m unit_a=1 unit_b=1 ilock=0.8u
 xlowp vdda vddd 0 state vdiff=20m unit_a=1 unit_b=1 ilock=0.2u
 xlown vdda vddd 0 state vdiff=-20m unit_a=1 unit_b=1 ilock=0.2u
+* lock range, to cover 0.2 to 0.8 uA a side
+xtop vdda vddd 0 range vtune=1.0
+xbottom vdda vddd 0 range vtune=0.3
 
 .control
 op
@@ -137,6 +157,11 @@ let diode_data_na = (diode_datap_na lt diode_datan_na) * diode_datap_na + (diode
 let cascode_high_ua = @m.xhighp.xg.xn_cas_n.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 
 print diode_datap_na diode_datan_na diode_data_na cascode_high_ua
+
+* lock current a side at vtune = 1.0 V and 0.3 V
+let lock_top_ua = (@m.xtop.xg.xn_lock_p1.msky130_fd_pr__nfet_01v8[id] + @m.xtop.xg.xn_lock_p3.msky130_fd_pr__nfet_01v8[id] + @m.xtop.xg.xn_lock_p5.msky130_fd_pr__nfet_01v8[id]) * 1e6
+let lock_bottom_ua = (@m.xbottom.xg.xn_lock_p1.msky130_fd_pr__nfet_01v8[id] + @m.xbottom.xg.xn_lock_p3.msky130_fd_pr__nfet_01v8[id] + @m.xbottom.xg.xn_lock_p5.msky130_fd_pr__nfet_01v8[id]) * 1e6
+print lock_top_ua lock_bottom_ua
 print tail_margin_v pair_margin_v in_chop_overdrive_v out_chop_overdrive_v out_chop_drop_mv
 print lock_margin_v mirror_margin_v cascode_margin_v bleed_margin_v dac_margin_v
 .endc

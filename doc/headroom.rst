@@ -11,7 +11,8 @@ low at ff_hot (where the pair is squeezed against the mirror diode's VGS). These
 the sizes.
 
 The testbench solves seven copies of bias, gm_stage and dac in one operating point, each in its
-own DC state:
+own DC state, and two more copies in the zero state with vtune driven to 1.0 V and 0.3 V,
+the ends of the range that the phase lock can reach:
 
 ==========  ===========  ======================================  ==============
 State       Input        DAC                                     Lock current
@@ -66,6 +67,8 @@ Mirror output, zero state        0.262    0.226    0.293    uA
 Bleed, a side                    139.1    139.7    138.2    nA
 DAC unit                         107.6    108.2    106.8    nA
 Cascode current, highest         1.110    1.072    1.145    uA
+Lock sink at vtune = 1.0 V       1.021    0.872    1.150    uA
+Lock sink at vtune = 0.3 V       0.00004  0.00001  0.0003   uA
 Tail VSD                         0.616    0.199    1.081    V
 Tail VDSsat                      0.053    0.047    0.062    V
 Pair margin                      0.357    0.592    0.070    V
@@ -84,7 +87,8 @@ Every requirement holds at the three corners. The tightest are the input chopper
 (118 mV against 100 mV), the pair at ff_hot (70 mV against 50 mV, in state datan) and the
 sum-node diode at ss_cold (66 nA against 50 nA, also datan). The lock sinks are tightest at
 the top of their range (about 90 mV at 0.8 uA) and the cascodes at the bottom (0.20 V at
-ss_cold). The supply and temperature crossings (slow and hot, fast and cold at low supply)
+ss_cold). Between 0.3 V and 1.0 V of vtune the lock sinks cover 0.2 to 0.8 uA a side at every
+corner, with least room at ss_cold (0.87 uA at 1.0 V). The supply and temperature crossings (slow and hot, fast and cold at low supply)
 were not run.
 
 Gain over corners
