@@ -90,6 +90,7 @@ let unit_na = (@m.xzero.xd.xn_a1.msky130_fd_pr__nfet_01v8[id] + @m.xzero.xd.xn_a
 let dac_na = unit_na + (@m.xzero.xd.xn_b1.msky130_fd_pr__nfet_01v8[id] + @m.xzero.xd.xn_b10.msky130_fd_pr__nfet_01v8[id]) * 1e9
 let gm_id_pair = @m.xzero.xg.xp_inp.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xzero.xg.xp_inp.msky130_fd_pr__pfet_01v8_lvt[id]
 let trip_v = v(xzero.trip)
+let drain_v = v(xzero.xg.dp)
 let tail_vsd_v = v(vdda) - v(xzero.xg.cs)
 let tail_vdsat_v = abs(@m.xzero.xg.xp_tail1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 
@@ -97,7 +98,7 @@ let tail_vdsat_v = abs(@m.xzero.xg.xp_tail1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let gm_fs_us = ((v.xdatap.vtn#branch - v.xdatap.vtp#branch) - (v.xdatan.vtn#branch - v.xdatan.vtp#branch)) / 40e-3 * 1e6
 let gm_over_id = gm_fs_us * 1e3 / dac_na
 let full_scale_mv = dac_na / (2 * gm_fs_us)
-print vcm_v vbn_v vcas_v vtune_v trip_v
+print vcm_v vbn_v vcas_v vtune_v trip_v drain_v
 print tail_vsd_v tail_vdsat_v
 print tail_ua pair_ua mirror_ua lock_ua bleed_na unit_na dac_na gm_id_pair
 print gm_fs_us gm_over_id full_scale_mv

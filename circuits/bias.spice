@@ -47,9 +47,9 @@ xp_rep vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=16 as=1.74 ad=1.74 ps=1
 * vcas leg
 * one vbp unit, 100 nA
 xp_cas vcas vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.7 l=4 as=3.683 ad=3.683 ps=25.98 pd=25.98
-* Six L=16 devices in series make one L=96 diode, about 0.55 V above the cascodes' VGS. That
-* holds the lock sinks saturated at 0.8 uA and leaves the cascodes 0.2 V at the timing node's
-* lowest level (0.75 V at ss_cold).
+* Six L=16 devices in series make one L=96 diode, which puts the mirror output drains near
+* 0.47 V. That holds the lock sinks saturated at 0.8 uA and leaves the cascodes 0.2 V at the
+* timing node's lowest level (0.75 V at ss_cold).
 xn_cas1 vcas vcas c1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xn_cas2 c1 vcas c2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xn_cas3 c2 vcas c3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

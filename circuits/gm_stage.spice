@@ -7,7 +7,7 @@ xr_inp inp vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=271.3
 xr_inn inn vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=271.3
 
 * input chopper
-* minimum switches for least charge injection; overdrive 0.17 V at vcm, ss_cold
+* minimum switches for least charge injection; overdrive 0.12 V at vcm, ss_cold
 xs_in1 inn chopb gp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs_in2 inp chopb gn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs_in3 inp chop gp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -74,7 +74,7 @@ xn_out_n dn sumn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.05 l=16 as=0.3045 ad=0.
 
 * lock sinks, the phase lock's common current
 * Three strings of two vbn unit devices each (W/L 1.5 units). One unit reaches only 0.60 uA
-* at vtune = 1.0 V at ss_cold; this gives 0.8 uA by 0.98 V there and 0.2 uA above 0.70 V at
+* at vtune = 1.0 V at ss_cold; this gives 0.8 uA by 0.98 V there and 0.2 uA above 0.69 V at
 * ff_hot. A wider sink would raise their thermal noise, which the kit models with a gamma
 * near 2; six units of area keep their chopped 1/f small.
 xn_lock_p1 dp vtune lpa1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68

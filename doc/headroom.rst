@@ -60,6 +60,7 @@ Figure                           tt       ss_cold  ff_hot   Unit
 vcm                              0.560    0.683    0.411    V
 vbn                              0.934    0.970    0.900    V
 vcas                             1.043    1.072    1.020    V
+Mirror output drain, zero state  0.473    0.461    0.499    V
 vtune at 0.38 uA                 0.816    0.855    0.776    V
 Timing node                      0.93     0.75     1.11     V
 Tail current                     1.022    0.954    1.080    uA
@@ -125,6 +126,6 @@ The bleed is 140 nA (two strings of seven unit devices). At 200 nA a loop run at
 the DAC-side diode with 5 nA in a data half at 20 mV, and its pole grew past half a clock
 (Design review, review of the first transistor cut).
 
-The vcas leg runs at 100 nA, so the lock sinks' drains sit about 0.55 V up. At 40 nA the lock
+The vcas leg runs at 100 nA, so the lock sinks' drains sit near 0.47 V. At 40 nA the lock
 sinks at 0.8 uA had no margin left (3 mV at tt with a sink of two unit devices in parallel),
 and at 80 nA 45 mV.
