@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/frontend.toml
 
-.PHONY: test pytest signoff pending loop tables study headroom
+.PHONY: test pytest signoff pending loop tables study headroom crossings
 
 # the README's test command: every step runs, and any failure fails it
 test:
@@ -35,3 +35,7 @@ study:
 # operating point and margins of bias and gm_stage (no row; figures go to doc/headroom.rst)
 headroom:
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner; done
+
+# each block's shortest bench at the crossings of the ranges (not run by CI; doc/crossings.csv)
+crossings:
+	$(PYTHON) -m tools.crossings

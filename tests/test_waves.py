@@ -71,7 +71,10 @@ def test_unmatched_toggles():
     pulses = np.array([1.0, 2.0, 3.0, 4.0])
     good = pulses + 0.01
     assert waves.unmatched_toggles(pulses, good, lag=0.05) == 0
+    assert waves.unmatched_toggles(pulses, good, lag=0.05, early=0.001) == 0
     assert waves.unmatched_toggles(pulses, np.append(good, 2.5), lag=0.05) == 1
     assert waves.unmatched_toggles(pulses, good[[0, 1, 3]], lag=0.05) == 1
     assert waves.unmatched_toggles(pulses, np.sort(np.append(good, 3.02)), lag=0.05) == 1
     assert waves.unmatched_toggles(pulses, good, lag=0.05, start=2.5) == 0
+    assert waves.unmatched_toggles(pulses, pulses - 0.001, lag=0.05, early=0.005) == 0
+    assert waves.unmatched_toggles(pulses, np.sort(np.append(good, 2.9)), lag=0.05, early=0.005) == 1

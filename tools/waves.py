@@ -112,20 +112,29 @@ def settled_clock(distance, limit, hold):
     return first
 
 
-def unmatched_toggles(pulses, toggles, lag, start=None, stop=None):
-    """Toggle edges with no pulse just before them, plus pulses with other than one
-    toggle edge within lag after them, over [start, stop) of the pulses."""
+def unmatched_toggles(pulses, toggles, lag, early=5e-9, start=None, stop=None):
+    """Toggle edges with no pulse near them, plus pulses with other than one toggle edge near
+    them, over [start, stop) of the pulses.
+
+    A toggle edge belongs to a pulse when it lies from early before the pulse's mid-supply
+    crossing to lag after it: the flop triggers low on a slow pulse edge, so its output can
+    cross mid-supply a few ps before the pulse does."""
     pulses = np.sort(np.asarray(pulses, dtype=float))
     toggles = np.sort(np.asarray(toggles, dtype=float))
     if start is not None:
         pulses = pulses[pulses >= start]
-        toggles = toggles[toggles >= start]
+        toggles = toggles[toggles >= start - early]
     if stop is not None:
         pulses = pulses[pulses < stop]
         toggles = toggles[toggles < stop + lag]
-    following = np.searchsorted(toggles, pulses, side="right")
-    within = np.searchsorted(toggles, pulses + lag, side="right") - following
+    first = np.searchsorted(toggles, pulses - early, side="left")
+    within = np.searchsorted(toggles, pulses + lag, side="right") - first
     bad_pulses = int(np.count_nonzero(within != 1))
-    last = np.searchsorted(pulses, toggles, side="left") - 1
-    orphan = (last < 0) | (toggles - pulses[np.maximum(last, 0)] > lag)
+    nearest_after = np.searchsorted(pulses, toggles - lag, side="left")
+    index = np.minimum(nearest_after, max(pulses.size - 1, 0))
+    if pulses.size == 0:
+        orphan = np.ones(toggles.size, dtype=bool)
+    else:
+        offset = toggles - pulses[index]
+        orphan = (offset > lag) | (offset < -early)
     return bad_pulses + int(np.count_nonzero(orphan))
