@@ -26,6 +26,7 @@ class Loop:
     chop_clocks: int = 16           # chop period in clocks
     chop_edge: str = "rise"         # "rise" (retimed, the design) or "fall"
     seed: int = 1
+    lock: object = None             # a model.phaselock.Lock, or None to run free
 
     @property
     def i_dac(self):
@@ -129,11 +130,17 @@ class _Oscillators:
             raise RuntimeError(f"more than {MAX_WRAPS} wraps in a half clock")
 
 
-def simulate(loop, vin):
+def simulate(loop, vin, trace=False):
     """DOUT of the loop for an input given once a clock (volts).
 
     Returns uint8 bits, shaped (clocks,) for scalar settings or (loops, clocks)
-    when f0_ratio, g or t_dead are arrays."""
+    when f0_ratio, g or t_dead are arrays. With loop.lock set the phase lock runs
+    too, and trace=True also returns its record (model.phaselock)."""
+    if loop.lock is not None:
+        from model.phaselock import simulate_locked
+        return simulate_locked(loop, vin, trace)
+    if trace:
+        raise ValueError("trace needs loop.lock")
     vin = np.asarray(vin, dtype=float)
     if vin.ndim != 1 or vin.size == 0 or not np.all(np.isfinite(vin)):
         raise ValueError("vin must be a finite one-dimensional record")
