@@ -32,6 +32,11 @@ tables:
 study:
 	$(PYTHON) -m model.study
 
+# the quantizer study with the phase lock, three processes (doc/quantizer.rst gives its run time)
+.PHONY: study-lock
+study-lock:
+	$(PYTHON) -m model.lock_study
+
 # operating point and margins of bias and gm_stage (no row; figures go to doc/headroom.rst)
 headroom:
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner; done
