@@ -43,7 +43,10 @@ FILTERS = {
     "C2 2 pF": dict(c2=2e-12),
     "C2 3 pF": dict(c2=3e-12),
     "C1 20 pF, R 1.06 Mohm, C2 2 pF": dict(c1=20e-12, r=1.06e6, c2=2e-12),
+    "C1 100 pF, R 0.5 Mohm, C2 10 pF": dict(c1=100e-12, r=0.5e6, c2=10e-12),
 }
+DIP_POINTS = (0.21, 0.23, 0.25, 0.27, 0.30, 0.34)
+DIP_DEAD_TIMES = {100e-9: (0.0, 10e-9, 20e-9, 50e-9), 0.0: (0.0, 20e-9)}
 
 LOCKED = Loop(f0_ratio=1.0, g=DESIGN_G, i_osc=0.65e-6, noise_density=0.0, lock=Lock())
 PURE = replace(LOCKED, g=0.0, offset=0.0, mismatch=0.0)
@@ -182,10 +185,9 @@ def jobs():
     noise_points = [(g, c) for g in GAINS for c in (0.31, 0.34, 0.37)]
     batches.append((noise_job, (("noise", 0), [g for g, _ in noise_points],
                                 [sink_for(c) for _, c in noise_points])))
-    dip_points = (0.21, 0.23, 0.25, 0.27, 0.30, 0.34)
-    for tau in (100e-9, 0.0):
-        dead = [t for t in (20e-9, 0.0) for _ in dip_points]
-        batches.append((dip_job, (("dip", tau), tau, dead, list(dip_points) * 2)))
+    for tau, dead_times in DIP_DEAD_TIMES.items():
+        dead = [t for t in dead_times for _ in DIP_POINTS]
+        batches.append((dip_job, (("dip", tau), tau, dead, list(DIP_POINTS) * len(dead_times))))
     batches.append((jitter_job, (("jitter", 0),)))
     batches.append((design_job, (("design", 0),)))
     for name, parts in FILTERS.items():
@@ -296,10 +298,12 @@ def main():
     for index, c in enumerate(LOCK_POINTS):
         print(f"{c:5.3f}  {c_axis[index]:6.4f} " + " ".join(f"{grid[i, index]:5.1f}" for i in range(GAINS.size))
               + f"  {worst[index]:5.1f}")
-    working = LOCK_POINTS <= 0.41
-    offset = c_lock[:, working] - LOCK_POINTS[working]
-    print(f"c_lock - c_set for c_set up to 0.41: {offset.min():+.4f} to {offset.max():+.4f}; "
-          f"spread over g at one sink at most {np.ptp(c_lock[:, working], axis=0).max():.4f}")
+    working = grid >= 40
+    offset = (c_lock - LOCK_POINTS)[working]
+    spread = max(np.ptp(c_lock[working[:, index], index]) for index in range(LOCK_POINTS.size)
+                 if working[:, index].any())
+    print(f"c_lock - c_set where SQNR is 40 dB or more: {offset.min():+.4f} to {offset.max():+.4f}; "
+          f"spread over g at one sink at most {spread:.4f}")
     band = tolerance(LOCK_POINTS, worst)
     design_index = int(np.argmin(abs(LOCK_POINTS - 0.34)))
     print(f"\nat c_set = 0.34 (c_lock {c_axis[design_index]:.4f}): SQNR over g "
@@ -312,6 +316,9 @@ def main():
         print(f"63 dB at every g for c_set from {low:.3f} to {high:.3f}: "
               f"-{centre - low:.4f} / +{high - centre:.4f} around {centre:.4f}, "
               f"so the tolerance is +-{min(centre - low, high - centre):.3f}")
+        edges = [np.median(c_lock[:, int(np.argmin(abs(LOCK_POINTS - edge)))]) for edge in (low, 0.34, high)]
+        print(f"the same band in the model's lock point: {edges[0]:.4f} to {edges[2]:.4f} "
+              f"around {edges[1]:.4f}")
     passing = worst >= PASS_LINE
     print("every passing c_set: " + " ".join(f"{c:.3f}" for c in LOCK_POINTS[passing]))
 
@@ -356,11 +363,16 @@ def main():
     reference = design["mismatch"][PUMP_MISMATCH.index(0.0)][1]
     for epsilon, row in zip(PUMP_MISMATCH, design["mismatch"]):
         print(f"{epsilon:+13.2f}  {row[1]:.4f}  {row[1] - reference:+.4f}  {row[0]:.1f}")
+    slope = np.polyfit(PUMP_MISMATCH, [row[1] for row in design["mismatch"]], 1)[0]
+    print(f"c moves by {slope:.3f} epsilon")
 
     jitter = results[("jitter", 0)]
     print("vtune noise (uV/sqrt(Hz))  jitter of c, lock alone  c_rms in the loop  sqnr_db")
     for density, alone, row in zip(VTUNE_NOISE, jitter["alone"], jitter["loop"]):
         print(f"{density * 1e6:26.2f}  {alone:24.5f}  {row[3]:17.4f}  {row[0]:.1f}")
+    per_volt = np.polyfit(VTUNE_NOISE, jitter["alone"], 1)[0]
+    print(f"jitter of c is {per_volt * 1e-6:.5f} cycle rms per uV/sqrt(Hz), so 0.002 cycle rms needs "
+          f"vtune noise under {0.002 / per_volt * 1e6:.2f} uV/sqrt(Hz)")
 
     # Filter variants
     print("\nfilter                           sqnr_db  ripple_pp(tone)  ripple_pp(0 V)  c_rms(tone)"
@@ -373,9 +385,9 @@ def main():
 
     # Dip near c = 0.2 to 0.25
     print(f"\nthe dip, g = {DESIGN_G}: SQNR (dB) by sum-node pole and dead time")
-    for tau in (100e-9, 0.0):
+    for tau, dead_times in DIP_DEAD_TIMES.items():
         t_dead, c_values, rows = results[("dip", tau)]
-        for dead in (20e-9, 0.0):
+        for dead in dead_times:
             line = [row for t, row in zip(t_dead, rows) if t == dead]
             print(f"tau {tau * 1e9:3.0f} ns, t_dead {dead * 1e9:2.0f} ns: "
                   + "  ".join(f"c {c:.2f}: {text_db(row[0])}" for c, row in zip(c_values, line)))
