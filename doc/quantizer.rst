@@ -9,7 +9,8 @@ difference and the comparator threshold is N's own phase at the sampling edge. T
 advances by f0/fs of a cycle every clock. When f0/fs sits near a ratio p/q of small integers, the
 threshold repeats every q clocks, the loop falls into a limit cycle and its idle tones land in band.
 This study places f0 and g = I_D/I_osc so that the loop stays out of those holes over the whole
-spread of f0.
+spread of f0. That free-running placement was the first attempt, and it fails. The design now locks
+the oscillators' mean phase to CLK, which the last part of this document covers (Phase lock to CLK).
 
 Event model
 -----------
@@ -386,7 +387,406 @@ Files
        ``stuck`` marks a constant DOUT)
    * - printout of the study
      - ``python3 -m model.study``
-     - every table in this document
+     - every table above
 
 The tests run with ``python3 -m pytest tests/test_measure.py tests/test_quantizer.py`` from the
 project root, in about 17 s.
+
+Phase lock to CLK
+-----------------
+
+The lock holds the mean phase c of the two oscillators, taken at CLK rising in cycles of the
+oscillator with 0 at a wrap, at a fixed point of every clock. With f0 = fs the threshold 2c of the
+sampled XOR then stays where it is, and the holes of the free-running map never appear. The
+oscillators run at f0 = fs whatever their free-running frequency is, so g = I_D/I_osc takes over the
+free-running spread (I_osc = fs·C_T·ΔV under the lock), and the study sweeps g instead of f0.
+
+Lock model
+~~~~~~~~~~
+
+``model/phaselock.py`` adds the lock to the event model. ``simulate`` runs it when ``Loop.lock`` holds
+a ``Lock``, and with ``trace=True`` it also returns c and vtune once a clock.
+
+* Each oscillator has its own tri-state phase-frequency detector. CLK falling moves the state up by
+  one and that oscillator's wrap moves it down by one, within -1 to +1. The pump sources I_cp while
+  the state is +1 (UP) and sinks I_cp while it is -1 (DN). The detector remembers which edge came
+  first, so it also sees frequency, and a loop that starts at 1.9·fs comes down to fs and not to
+  2·fs.
+* Both pumps and a constant sink of s·I_cp drive vtune. A pump mismatch ε makes UP I_cp·(1 + ε/2)
+  and DN I_cp·(1 - ε/2) in both pumps.
+* R in series with C1, and C2, load vtune. Over any piece with a constant pump current vtune is a
+  ramp plus one exponential with tau_f = R·C1·C2/(C1 + C2).
+* The lock sinks follow a square law, I_lock·(1 + Δv/V_k)² with V_k = 2·I_lock/gm = 0.39 V, so gm is
+  2.3 uS at lock and changes with the lock current. Their current is common to both oscillators and
+  sees no pole, because it enters at the mirror output drains.
+* Every wrap of either oscillator changes the pump current, so each half clock is cut at the wraps
+  of its loop. Within a piece the oscillator current is a polynomial in time plus exponentials (the
+  sum-node pole, tau_f, and 2·tau_f for the square law), and each wrap time is found by five Newton
+  steps on the closed-form phase.
+* vtune noise is a white voltage at the sink gates, one seeded sample a half clock. ``divide = 2``
+  puts the reference on every second CLK fall for a lock at fs/2.
+* c is reported as time since the last wrap over T. The model turns each ramp's progress into that
+  time at the locked rate, so the dead time counts as phase, as it does for the wrap times the
+  detector compares.
+
+With both oscillators at fs, an oscillator that is θ cycles into its ramp at CLK rising wraps
+(θ - 1/2)·T ahead of CLK falling, and its pump gives that lead times -I_cp per clock. Both pumps
+together give -I_cp·T·(2c - 1), which the sink balances when c = (1 - s)/2. The planned s = 0.32
+therefore locks at c = 0.34. At the operating point the phase difference sits at the threshold 2c,
+so N wraps at CLK rising and pulls UP for half a clock, while P wraps 0.18·T before CLK falling and
+pulls DN for 0.18·T. A state at c + 0.5 is the same operating point with P and N exchanged, and the
+loop settles there from some starts, so the study reports c modulo 0.5 (``lock_point``).
+
+.. list-table:: Lock parameters (``Lock`` defaults, the planned values)
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Note
+   * - i_cp
+     - 30 nA
+     - each pump
+   * - sink
+     - 0.32
+     - constant sink over I_cp, sets c = (1 - sink)/2
+   * - mismatch
+     - 0
+     - ε = (I_up - I_dn)/I_cp
+   * - r, c1, c2
+     - 1.5 Mohm, 10 pF, 1 pF
+     - R in series with C1, and C2, from vtune to ground
+   * - gm, i_lock
+     - 2.3 uS, 0.45 uA
+     - each lock sink at lock; ``law = "linear"`` keeps gm fixed
+   * - vtune_noise
+     - 0
+     - V/sqrt(Hz) at the sink gates, white up to fs
+   * - divide
+     - 1
+     - reference on every divide-th CLK fall
+   * - step_clock, step_sink
+     - 0, 0
+     - a step of the sink ratio at one clock, for the step response
+
+The loop runs with I_osc = 0.65 uA, f0 = fs at the nominal vtune, 20 ns dead time, 100 ns sum-node
+pole, 0.2 % P/N mismatch and 2 mV offset, as in the free-running study.
+
+``tests/test_phaselock.py`` checks the model. The same locked loop in fine time steps (400 a half
+clock, with each wrap interpolated and the pump charge corrected at the wrap) gives the same DOUT
+over 160 clocks and the same c within 1e-5 cycle, in two settings. With no pump current the model
+gives the free-running model's DOUT bit for bit. With no sink the lock alone settles at c = 0.5
+within 1e-3 and the whole loop within 0.01, with DOUT stuck. Sinks of 0.2, 0.32 and 0.5 put c within
+0.01 of (1 - s)/2, ε = 0.2 moves c by 0.025 to 0.045, and the loop pulls in from free-running
+frequencies of 0.75, 1.3 and 1.9·fs within 128 clocks. Garbled settings raise ValueError.
+
+SQNR over g and c
+~~~~~~~~~~~~~~~~~
+
+``make study-lock`` runs the study and writes ``doc/quantizer_lock_table.csv`` and
+``doc/quantizer_lock_map.png``. Both files are generated, so they are remade rather than edited. The
+run took 15.5 minutes of wall time on three processes (42 CPU-minutes), on a machine shared with
+other jobs. Every point is a -4 dBFS tone at 101.5625 Hz over 2^16 clocks after 512 settling clocks,
+with the input noise off. g runs from 0.24 to 0.46 in steps of 0.02 and the lock point from 0.20 to
+0.45 in steps of 0.005, set by the sink ratio. The model's own static c comes out 0.003 below the set
+value at c = 0.34 (0.337), and within -0.005 to 0 of it across the band that passes.
+
+.. figure:: quantizer_lock_map.png
+
+   Left: SQNR over the lock point and g at f0 = fs, with the 63 dB line in white and the design point
+   as a cross. Right: g = 0.3 at f0 = fs and at f0 = fs/2. Made by ``make study-lock``.
+
+.. list-table:: Worst SQNR over g = 0.24 to 0.46 at f0 = fs
+   :header-rows: 1
+
+   * - c set by the sink
+     - 0.20
+     - 0.225
+     - 0.25
+     - 0.27
+     - 0.285
+     - 0.29
+     - 0.30
+     - 0.34
+     - 0.37
+     - 0.40
+     - 0.405
+     - 0.41
+   * - Worst SQNR (dB)
+     - 51.2
+     - 48.5
+     - 49.9
+     - 54.4
+     - 60.4
+     - 63.7
+     - 65.4
+     - 66.0
+     - 65.7
+     - 66.7
+     - 42.6
+     - 12.9
+
+The placement holds. At c = 0.34 the SQNR is 66.0 to 68.6 dB over the whole g range (66.1 dB at
+g = 0.3). Every g passes 63 dB for c from 0.29 to 0.40, or 0.290 to 0.395 in the model's own c, so
+**the tolerance on the lock point is ±0.05** around 0.34. Within ±0.04 the worst case is 65.3 dB,
+which leaves some margin for the scatter of a single tone and seed. The low edge is a dip at c = 0.2
+to 0.27 (below). At the high edge the window 2 - 4c gets too narrow for the DAC's phase step, so
+the loop slips, first at the largest g: g = 0.46 fails from c = 0.405, while g = 0.24 still passes
+at 0.435.
+
+Half rate
+~~~~~~~~~
+
+Locked at fs/2 (reference on every second CLK fall, g = 0.3) the mean phase alternates between c
+and c + 0.5, and so does the threshold. No lock point reaches 63 dB. The best is 61.3 dB at c = 0.27,
+and at c = 0.34 it gives 43.8 dB against 66.1 dB at fs. The lock at fs is therefore the one that the
+design uses.
+
+.. list-table:: SQNR at g = 0.3 (dB)
+   :header-rows: 1
+
+   * - c
+     - 0.21
+     - 0.25
+     - 0.27
+     - 0.29
+     - 0.31
+     - 0.34
+     - 0.40
+   * - f0 = fs/2
+     - 60.9
+     - 59.4
+     - 61.3
+     - 60.2
+     - 51.8
+     - 43.8
+     - 36.1
+   * - f0 = fs
+     - 52.7
+     - 51.5
+     - 60.2
+     - 68.1
+     - 66.2
+     - 66.1
+     - 67.4
+
+With noise
+~~~~~~~~~~
+
+With 4.3 uVrms of input noise over 1 Hz to 1 kHz (the budget's total, one seed), the SNDR at c = 0.34
+is 62.5 to 64.4 dB over g, worst at g = 0.24. At c = 0.31 and 0.37 the worst cases are 62.8 and
+62.6 dB. The specification's model row asks for 60 dB.
+
+Lock point, ripple and jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the planned filter at the design point (g = 0.3, s = 0.32):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Static c
+     - Ripple of c, peak to peak
+     - c rms
+   * - -15 mV
+     - 0.3333
+     - 0.0108
+     - 0.0027
+   * - -10 mV
+     - 0.3349
+     - 0.0107
+     - 0.0024
+   * - 0
+     - 0.3375
+     - 0.0102
+     - 0.0024
+   * - +10 mV
+     - 0.3394
+     - 0.0101
+     - 0.0024
+   * - +15 mV
+     - 0.3401
+     - 0.0121
+     - 0.0028
+   * - -4 dBFS tone
+     - 0.3370
+     - 0.0180
+     - 0.0031
+
+These figures hold no noise at all. The ripple comes from the quantizer itself. P wraps while the
+DAC is on, so its wrap time, and with it the pulse of its pump, moves with DOUT from clock to clock.
+The static c also follows the input's density by 0.007 over ±15 mV, and with a tone that slow part
+is in the peak-to-peak figure. Over g the tone's ripple runs from 0.0147 (g = 0.24) to 0.0261
+(g = 0.46).
+
+A pump mismatch moves c by 0.165·ε (ε = ±0.1 gives +0.017 and -0.016), and the SQNR stays between
+66.0 and 66.9 dB for ε within ±0.2. The sink ratio moves c by half its own error. The tolerance of
+±0.05 thus allows ε of about ±0.3 alone, or a sink ratio within ±0.1 of 0.32 alone, and the two
+share it with the corners.
+
+vtune noise at the sink gates gives c a jitter of 0.0026 cycle rms per uV/sqrt(Hz) with the lock
+alone. The architecture's 0.002 cycle rms therefore asks for at most 0.76 uV/sqrt(Hz), white, at the
+sink gates. R's own thermal noise (0.16 uV/sqrt(Hz) at 1.5 Mohm, if all of it reached the gates)
+would give 0.0004 cycle. In the whole loop the SQNR did not move (65.6 to 66.8 dB) up to
+3 uV/sqrt(Hz), where c has 0.008 cycle rms. We think this is because the jitter sits near the lock's
+bandwidth of some tens of kHz, far below fs, so the threshold only wanders slowly inside the passing
+band of c.
+
+Filter
+~~~~~~
+
+.. list-table:: Filter variants at the design point
+   :header-rows: 1
+
+   * - Filter
+     - SQNR (dB)
+     - Ripple, tone
+     - Ripple, 0 V
+     - Overshoot
+     - Pull-in (clocks)
+   * - planned: C1 10 pF, R 1.5 Mohm, C2 1 pF
+     - 66.0
+     - 0.0180
+     - 0.0102
+     - 25 %
+     - 24 to 56
+   * - C2 2 pF
+     - 65.3
+     - 0.0172
+     - 0.0082
+     - 34 %
+     - 30 to 41
+   * - C2 3 pF
+     - 65.9
+     - 0.0162
+     - 0.0073
+     - 41 %
+     - 34 to 60
+   * - C1 20 pF, R 1.06 Mohm, C2 2 pF
+     - 66.3
+     - 0.0156
+     - 0.0070
+     - 25 %
+     - 37 to 67
+   * - C1 100 pF, R 0.5 Mohm, C2 10 pF (diagnostic only)
+     - 66.0
+     - 0.0123
+     - 0.0038
+     - 24 %
+     - 134 to 246
+
+Overshoot is the step response of c to a step of 0.02 in the lock point, with the quantizer off
+(g = 0). Pull-in is the last clock at which c is 0.02 or more from its final value, from
+free-running frequencies of 0.75, 0.81, 1.3 and 1.9·fs at the nominal vtune.
+
+The planned filter sits right at the 0.01 ripple line at 0 V and just over it at ±15 mV. A larger C2
+alone lowers the ripple but breaks the 30 % overshoot line (34 % at 2 pF). Doubling both capacitors
+and lowering R to 1.06 Mohm keeps the damping (25 %) and brings the DC ripple to 0.0070, with pull-in
+still under 70 clocks, at the cost of 11 pF more capacitance. We suggest that change if the ripple
+line must hold with margin. No filter brings the tone's ripple under 0.01. Even the ten-times filter
+leaves 0.0123, because most of it is the quantizer's own pattern and the slow density term, and
+SQNR stays at 65.3 to 66.3 dB across all five filters. Which of the two ripple figures the phaselock
+bench should hold to the line is open.
+
+The dip near c = 0.25
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: SQNR at g = 0.3 (dB) against dead time and sum-node pole
+   :header-rows: 1
+
+   * - tau, t_dead
+     - c = 0.21
+     - 0.23
+     - 0.25
+     - 0.27
+     - 0.30
+     - 0.34
+   * - 100 ns, 0
+     - 70.2
+     - 69.4
+     - 70.0
+     - 70.4
+     - 68.8
+     - 69.4
+   * - 100 ns, 10 ns
+     - 58.0
+     - 55.4
+     - 57.5
+     - 65.3
+     - 67.9
+     - 67.7
+   * - 100 ns, 20 ns
+     - 52.7
+     - 49.5
+     - 51.5
+     - 60.2
+     - 67.2
+     - 66.1
+   * - 100 ns, 50 ns
+     - 46.1
+     - 41.6
+     - 42.9
+     - 50.4
+     - 63.6
+     - 61.5
+   * - 0, 0
+     - 68.6
+     - 68.3
+     - 70.1
+     - 69.5
+     - 70.6
+     - 69.5
+   * - 0, 20 ns
+     - 61.6
+     - 50.4
+     - 47.2
+     - 49.8
+     - 61.3
+     - 68.4
+
+The dip needs the dead time and not the pole. It deepens from 10 to 50 ns of dead time, vanishes at
+zero, and stays without the pole. With the phase difference at its threshold 2c, P is 2c into its
+ramp at CLK rising, so at c = 0.25 it wraps at CLK falling, which is where the DAC switches off. Its
+dead time then begins either inside the DAC pulse or after it, so the phase P loses at the wrap
+jumps with the sign of the phase difference's error, by about g/2·t_dead·fs (0.0015 cycle at
+20 ns). That step sits exactly where the loop operates, and the loop falls into limit cycles. The
+phase difference swings by about the DAC's phase step around its threshold, so the dip spans
+c = 0.21 to 0.27. The pole softens the DAC edge and narrows the dip. Without it the dip reaches
+c = 0.30. The design point at 0.34 keeps P's wraps about 0.18·T clear of CLK falling.
+
+Not in the model
+~~~~~~~~~~~~~~~~
+
+The detector has no reset delay or dead zone, the two pumps are equal to each other (ε is the same
+in both), and there is no charge injection, vtune leakage, sink mismatch or oscillator jitter. The
+pull-in starts from the nominal vtune with the oscillators far off fs, not from vtune = 0 after a
+supply ramp, because the square law is not valid with the sinks off. The phaselock bench covers
+those on transistors.
+
+Result
+~~~~~~
+
+The lock at f0 = fs with c = 0.34 and g about 0.3 is confirmed: 66.0 to 68.6 dB of SQNR over
+g = 0.24 to 0.46, and 62.5 to 64.4 dB of SNDR with the 4.3 uVrms noise budget. The tolerance on c is
+±0.05. The planned filter gives c = 0.3375 at 0 V (0.333 to 0.340 over ±15 mV), a ripple of 0.0102
+at 0 V and 0.018 with a tone, 25 % overshoot and pull-in within 56 clocks. Locked at fs/2 no lock
+point reaches 63 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Made by
+     - Contents
+   * - ``doc/quantizer_lock_map.png``
+     - ``make study-lock`` (generated)
+     - the figure above
+   * - ``doc/quantizer_lock_table.csv``
+     - ``make study-lock`` (generated)
+     - one row per map point: f0 (fs or fs/2), g, sink, c_set, c_lock (the model's static c),
+       sqnr_db, ripple_pp and c_rms of c with the tone (``stuck`` marks a constant DOUT)
+   * - printout of ``make study-lock``
+     - ``make study-lock``
+     - every table of this part
+
+The lock tests run with ``python3 -m pytest tests/test_phaselock.py`` in about 30 s.

@@ -298,12 +298,11 @@ def main():
     for index, c in enumerate(LOCK_POINTS):
         print(f"{c:5.3f}  {c_axis[index]:6.4f} " + " ".join(f"{grid[i, index]:5.1f}" for i in range(GAINS.size))
               + f"  {worst[index]:5.1f}")
-    working = grid >= 40
-    offset = (c_lock - LOCK_POINTS)[working]
-    spread = max(np.ptp(c_lock[working[:, index], index]) for index in range(LOCK_POINTS.size)
-                 if working[:, index].any())
-    print(f"c_lock - c_set where SQNR is 40 dB or more: {offset.min():+.4f} to {offset.max():+.4f}; "
-          f"spread over g at one sink at most {spread:.4f}")
+    working = worst >= PASS_LINE
+    if working.any():
+        offset = c_lock[:, working] - LOCK_POINTS[working]
+        print(f"c_lock - c_set where every g passes: {offset.min():+.4f} to {offset.max():+.4f}; "
+              f"spread over g at one sink at most {np.ptp(c_lock[:, working], axis=0).max():.4f}")
     band = tolerance(LOCK_POINTS, worst)
     design_index = int(np.argmin(abs(LOCK_POINTS - 0.34)))
     print(f"\nat c_set = 0.34 (c_lock {c_axis[design_index]:.4f}): SQNR over g "
