@@ -484,11 +484,11 @@ SQNR over g and c
 
 ``make study-lock`` runs the study and writes ``doc/quantizer_lock_table.csv`` and
 ``doc/quantizer_lock_map.png``. Both files are generated, so they are remade rather than edited. The
-run took 15.5 minutes of wall time on three processes (42 CPU-minutes), on a machine shared with
+run took 15 minutes of wall time on three processes (about 40 CPU-minutes), on a machine shared with
 other jobs. Every point is a -4 dBFS tone at 101.5625 Hz over 2^16 clocks after 512 settling clocks,
 with the input noise off. g runs from 0.24 to 0.46 in steps of 0.02 and the lock point from 0.20 to
 0.45 in steps of 0.005, set by the sink ratio. The model's own static c comes out 0.003 below the set
-value at c = 0.34 (0.337), and within -0.005 to 0 of it across the band that passes.
+value at c = 0.34 (0.337), and 0 to 0.006 below it across the band that passes.
 
 .. figure:: quantizer_lock_map.png
 
@@ -538,7 +538,9 @@ Half rate
 
 Locked at fs/2 (reference on every second CLK fall, g = 0.3) the mean phase alternates between c
 and c + 0.5, and so does the threshold. No lock point reaches 63 dB. The best is 61.3 dB at c = 0.27,
-and at c = 0.34 it gives 43.8 dB against 66.1 dB at fs. The lock at fs is therefore the one that the
+and at c = 0.34 it gives 43.8 dB against 66.1 dB at fs. The architecture's Quantizer section quotes
+63 dB at c = 0.25 ± 0.01 from a model with a slow ideal lock. This model, with the detector, pumps and
+filter, does not find that point on its 0.01 grid. The lock at fs is therefore the one that the
 design uses.
 
 .. list-table:: SQNR at g = 0.3 (dB)

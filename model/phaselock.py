@@ -21,7 +21,7 @@ LAWS = ("square", "linear")
 
 @dataclass(frozen=True)
 class Lock:
-    """Charge pump, filter and lock sinks. sink and mismatch may be arrays (one loop each)."""
+    """Charge pump, filter and lock sinks. sink, mismatch and vtune_noise may be arrays (one loop each)."""
 
     i_cp: float = 30e-9             # each pump, A
     sink: object = 0.32             # constant sink from vtune over i_cp; sets the lock point
