@@ -1,39 +1,57 @@
-oscillator: pair on a bench mirror at 11 control currents, toggle flop loads
-.include $ROOT/circuits/oscillator_pair.spice
+oscillator: pair driven by gm_stage at 11 lock currents, toggle flop loads
 
 * schedule
-* each control current gets a window sized from the tt period at 0.22 uA, with 35% margin
-* for the slow corner; the first 1.5 periods of a window settle and the next nper are counted
+* Each window holds one vtune level. Its length comes from the tt period at that level's current,
+* with margin for ss_cold; 1.5 periods settle and the next nper are counted.
 .param tramp = 2u
-.param tperiod = 12.5u
 .param nper = 5
-.param slots = {1.35*(nper + 1.5)*tperiod*0.22}
-.param w1 = {tramp + 8u}
-.param w2 = {w1 + slots/0.100}
-.param w3 = {w2 + slots/0.125}
-.param w4 = {w3 + slots/0.150}
-.param w5 = {w4 + slots/0.175}
-.param w6 = {w5 + slots/0.200}
-.param w7 = {w6 + slots/0.220}
-.param w8 = {w7 + slots/0.250}
-.param w9 = {w8 + slots/0.275}
-.param w10 = {w9 + slots/0.300}
-.param w11 = {w10 + slots/0.325}
-.param tend = {w11 + slots/0.350}
+.param margin = 1.4
+.param period1 = {0.65u/(512e3*0.31u)}
+.param period2 = {0.65u/(512e3*0.4u)}
+.param period3 = {0.65u/(512e3*0.46u)}
+.param period4 = {0.65u/(512e3*0.536u)}
+.param period5 = {0.65u/(512e3*0.62u)}
+.param period6 = {0.65u/(512e3*0.707u)}
+.param period7 = {0.65u/(512e3*0.79u)}
+.param period8 = {0.65u/(512e3*0.87u)}
+.param period9 = {0.65u/(512e3*0.95u)}
+.param period10 = {0.65u/(512e3*1.02u)}
+.param period11 = {0.65u/(512e3*1.09u)}
+.param w1 = {tramp + 6u}
+.param w2 = {w1 + margin*(nper + 2.5)*period1}
+.param w3 = {w2 + margin*(nper + 2.5)*period2}
+.param w4 = {w3 + margin*(nper + 2.5)*period3}
+.param w5 = {w4 + margin*(nper + 2.5)*period4}
+.param w6 = {w5 + margin*(nper + 2.5)*period5}
+.param w7 = {w6 + margin*(nper + 2.5)*period6}
+.param w8 = {w7 + margin*(nper + 2.5)*period7}
+.param w9 = {w8 + margin*(nper + 2.5)*period8}
+.param w10 = {w9 + margin*(nper + 2.5)*period9}
+.param w11 = {w10 + margin*(nper + 2.5)*period10}
+.param tend = {w11 + margin*(nper + 2.5)*period11}
 .csparam w1 = {w1}
+.csparam period1 = {period1}
 .csparam w2 = {w2}
+.csparam period2 = {period2}
 .csparam w3 = {w3}
+.csparam period3 = {period3}
 .csparam w4 = {w4}
+.csparam period4 = {period4}
 .csparam w5 = {w5}
+.csparam period5 = {period5}
 .csparam w6 = {w6}
+.csparam period6 = {period6}
 .csparam w7 = {w7}
+.csparam period7 = {period7}
 .csparam w8 = {w8}
+.csparam period8 = {period8}
 .csparam w9 = {w9}
+.csparam period9 = {period9}
 .csparam w10 = {w10}
+.csparam period10 = {period10}
 .csparam w11 = {w11}
+.csparam period11 = {period11}
 .csparam tend = {tend}
-.csparam tramp = {tramp}
-.csparam tperiod = {tperiod}
 .csparam nper = {nper}
 .csparam supply = {vdd}
 
@@ -43,32 +61,28 @@ ranalog vdd vdda 10
 rlogic vdd vddd 10
 vsense vdda vddapair 0
 
-* vbn from the bias block, fed 500 nA
+* bias block fed 500 nA
 ibias vdd ibias pwl(0 0 {tramp} 500n)
-xbias ibias vbp vbn biascascode vcm vdda 0 bias
+xbias ibias vbp vbn vcas vcm vdda 0 bias
 
-* cascode bias, two stacked L=8 diodes at 500 nA
-* vcas near 1 V keeps the mirror outputs 0.3 V above vss, where their ratio moves by 0.3 % over the sweep
-icascode vdd vcas pwl(0 0 {tramp} 500n)
-xcascodetop vcas vcas cascodestack 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcascodebottom cascodestack vcas 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* gm_stage with a shorted input through the source network and the chopper held
+vinput sourcep sourcen 0
+rsourcep sourcep inp 10k
+rsourcen sourcen inn 10k
+vchop chop 0 pwl(0 0 {tramp} {vdd})
+vchopb chopb 0 0
+xgm inp inn vcm chop chopb vbp vbn vcas vtune sump sumn outp outn vdda 0 gm_stage
 
-* control currents, stepped at the window starts with 5 ns edges
-icontrolp vdd mirrorp pwl(0 0 {tramp} 0.100u {w2} 0.100u {w2+5n} 0.125u {w3} 0.125u {w3+5n} 0.150u
-+ {w4} 0.150u {w4+5n} 0.175u {w5} 0.175u {w5+5n} 0.200u {w6} 0.200u {w6+5n} 0.220u {w7} 0.220u {w7+5n} 0.250u
-+ {w8} 0.250u {w8+5n} 0.275u {w9} 0.275u {w9+5n} 0.300u {w10} 0.300u {w10+5n} 0.325u {w11} 0.325u {w11+5n} 0.350u)
-icontroln vdd mirrorn pwl(0 0 {tramp} 0.100u {w2} 0.100u {w2+5n} 0.125u {w3} 0.125u {w3+5n} 0.150u
-+ {w4} 0.150u {w4+5n} 0.175u {w5} 0.175u {w5+5n} 0.200u {w6} 0.200u {w6+5n} 0.220u {w7} 0.220u {w7+5n} 0.250u
-+ {w8} 0.250u {w8+5n} 0.275u {w9} 0.275u {w9+5n} 0.300u {w10} 0.300u {w10+5n} 0.325u {w11} 0.325u {w11+5n} 0.350u)
+* lock current from vtune, stepped at the window starts with 5 ns edges
+vtune vtune 0 pwl(0 0.5
++ {w2} 0.5 {w2+5n} 0.7 {w3} 0.7 {w3+5n} 0.75 {w4} 0.75 {w4+5n} 0.8
++ {w5} 0.8 {w5+5n} 0.85 {w6} 0.85 {w6+5n} 0.9 {w7} 0.9 {w7+5n} 0.95
++ {w8} 0.95 {w8+5n} 1.0 {w9} 1.0 {w9+5n} 1.05 {w10} 1.05 {w10+5n} 1.1
++ {w11} 1.1 {w11+5n} 1.15)
 
-* cascoded NMOS mirrors, as at the gm_stage outputs
-xdiodep mirrorp mirrorp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xoutputp cascodep mirrorp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcascodep ctrlp vcas cascodep 0 sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdioden mirrorn mirrorn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xoutputn cascoden mirrorn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcascoden ctrln vcas cascoden 0 sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
+* ammeters between the gm_stage outputs and the timing nodes
+vammeterp outp ctrlp 0
+vammetern outn ctrln 0
 xpair ctrlp ctrln pulsep pulsen vbn vddapair 0 oscillator_pair
 
 * toggle flops on vddd, as in the retimer
@@ -76,13 +90,12 @@ xtogglep pulsep togglenp 0 0 vddd vddd togglep togglenp sky130_fd_sc_hd__dfxbp_1
 xtogglen pulsen togglenn 0 0 vddd vddd togglen togglenn sky130_fd_sc_hd__dfxbp_1
 
 .control
-set num_threads=1
-* reltol 1e-4, since at the default 1e-3 two identical oscillators differ by up to 0.1 %
-option method=gear reltol=1e-4
-save v(ctrlp) v(ctrln) i(vsense)
+option method=gear reltol=1e-5 chgtol=1e-16
+save v(ctrlp) v(ctrln) i(vammeterp) i(vammetern)
 tran 20n $&tend 0 20n uic
 
 let starts = vector(11)
+let periods = vector(11)
 let starts[0] = w1
 let starts[1] = w2
 let starts[2] = w3
@@ -94,64 +107,72 @@ let starts[7] = w8
 let starts[8] = w9
 let starts[9] = w10
 let starts[10] = w11
-compose currents values 0.100e-6 0.125e-6 0.150e-6 0.175e-6 0.200e-6 0.220e-6 0.250e-6 0.275e-6 0.300e-6 0.325e-6 0.350e-6
+let periods[0] = period1
+let periods[1] = period2
+let periods[2] = period3
+let periods[3] = period4
+let periods[4] = period5
+let periods[5] = period6
+let periods[6] = period7
+let periods[7] = period8
+let periods[8] = period9
+let periods[9] = period10
+let periods[10] = period11
 let frequencyp = vector(11)
 let frequencyn = vector(11)
+let currentp = vector(11)
+let currentn = vector(11)
 let last = nper + 1
 
-* frequency of each window over nper periods
-* periods are timed where the ramp crosses 0.45 V below the supply, since a linear ramp
-* interpolates exactly across the coarse step while the sub-ns pulse edges do not
+* frequency and current of each window over nper periods
+* Periods are timed where the ramp crosses 0.45 V below the supply, since a linear ramp
+* interpolates exactly across the coarse step while the sub-ns pulse edges do not.
+* The ammeters are averaged over the same whole periods.
 let midramp = supply - 0.45
 let index = 0
 while index < 11
-  let settled = starts[index] + 1.5*tperiod*0.22e-6/currents[index]
+  let settled = starts[index] + 1.5*periods[index]
   meas tran firstp when v(ctrlp)=$&midramp fall=1 td=$&settled
   meas tran lastp when v(ctrlp)=$&midramp fall=$&last td=$&settled
   meas tran firstn when v(ctrln)=$&midramp fall=1 td=$&settled
   meas tran lastn when v(ctrln)=$&midramp fall=$&last td=$&settled
+  meas tran meanp avg i(vammeterp) from=$&firstp to=$&lastp
+  meas tran meann avg i(vammetern) from=$&firstn to=$&lastn
   let frequencyp[index] = nper/(lastp - firstp)
   let frequencyn[index] = nper/(lastn - firstn)
+  let currentp[index] = -meanp
+  let currentn[index] = -meann
   let index = index + 1
 end
-echo "current_a frequencyp_hz frequencyn_hz" > frequencies.txt
+echo "currentp_a frequencyp_hz currentn_a frequencyn_hz" > frequencies.txt
 let index = 0
 while index < 11
-  let current = currents[index]
+  let ip = currentp[index]
   let fp = frequencyp[index]
+  let in = currentn[index]
   let fn = frequencyn[index]
-  echo "$&current $&fp $&fn" >> frequencies.txt
+  echo "$&ip $&fp $&in $&fn" >> frequencies.txt
   let index = index + 1
 end
 
-* centre window, 0.22 uA
-let settled = starts[5] + 1.5*tperiod
-meas tran centrefirst when v(ctrlp)=$&midramp fall=1 td=$&settled
-meas tran centrelast when v(ctrlp)=$&midramp fall=$&last td=$&settled
-meas tran supplycurrent avg i(vsense) from=$&centrefirst to=$&centrelast
-let f0_khz = frequencyp[5]/1e3
-let f0_ratio = frequencyp[5]/512e3
-let mismatch_pct = 100*(frequencyp[5] - frequencyn[5])/frequencyp[5]
-let supply_ua = supplycurrent*1e6
-print f0_khz f0_ratio mismatch_pct supply_ua
-
-* edges and dead time from a second run at 0.22 uA with a fine step
-* the long run's 20 ns step blurs the 10 % point of the pulse's rising edge
+* edges, dead time and supply current from a second run near 0.65 uA with a fine step
+* The long run's 20 ns step blurs the 10 % point of the pulse's rising edge.
 destroy all
-let rampend = tramp
-alter @icontrolp[pwl] = [ 0 0 $&rampend 0.22u ]
-alter @icontroln[pwl] = [ 0 0 $&rampend 0.22u ]
-let finestop = w1 + 3*tperiod
-save v(pulsep) v(pulsen) v(xpair.xp.trip) v(xpair.xp.resetb)
+alter @vtune[pwl] = [ 0 0.85 ]
+let finestop = w1 + 3*period5
+save v(pulsep) v(pulsen) v(xpair.xp.trip) v(xpair.xp.resetb) i(vsense)
 tran 0.5n $&finestop 0 0.5n uic
-let settled = w1 + tperiod
+let settled = w1
 let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply
 let off = 0.8*supply
 meas tran tripped when v(xpair.xp.trip)=$&half rise=1 td=$&settled
 meas tran released when v(xpair.xp.resetb)=$&off rise=1 td=$&tripped
+meas tran nexttrip when v(xpair.xp.trip)=$&half rise=2 td=$&settled
+meas tran supplycurrent avg i(vsense) from=$&tripped to=$&nexttrip
 let dead_ns = (released - tripped)*1e9
+let supply_ua = supplycurrent*1e6
 meas tran risep trig v(pulsep) val=$&low rise=1 td=$&settled targ v(pulsep) val=$&high rise=1 td=$&settled
 meas tran fallp trig v(pulsep) val=$&high fall=1 td=$&settled targ v(pulsep) val=$&low fall=1 td=$&settled
 meas tran risen trig v(pulsen) val=$&low rise=1 td=$&settled targ v(pulsen) val=$&high rise=1 td=$&settled
@@ -168,6 +189,6 @@ if falln > pulse_transition_ns
 end
 let pulse_transition_ns = pulse_transition_ns*1e9
 
-print dead_ns pulse_transition_ns
+print dead_ns pulse_transition_ns supply_ua
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Linearity of the oscillator bench's frequency sweep."""
+"""Linearity, centre frequency and P/N mismatch of the oscillator bench's sweep."""
 
 import os
 import sys
@@ -9,16 +9,45 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools.measure import nonlinearity_pct  # noqa: E402
 
+FS = 512e3
+LOCK_CURRENT = 0.65e-6
+POINTS = 11
+
+
+def at_current(current, frequency, target, name):
+    """Frequency at one control current, interpolated along the sweep."""
+    if np.any(np.diff(current) <= 0):
+        raise SystemExit(f"{name}: the control currents do not rise along the sweep: {current}")
+    if not current[0] <= target <= current[-1]:
+        raise SystemExit(f"{name}: {target:.3g} A lies outside the swept {current[0]:.3g} to {current[-1]:.3g} A")
+    return float(np.interp(target, current, frequency))
+
+
+def figures(table):
+    data = np.loadtxt(table, skiprows=1, ndmin=2)
+    if data.shape != (POINTS, 4):
+        raise SystemExit(f"{table}: expected {POINTS} rows of current and frequency for P and N, got {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(data <= 0):
+        raise SystemExit(f"{table}: every current and frequency must be positive and finite")
+
+    currentp, frequencyp, currentn, frequencyn = data.T
+    nonlinearity = max(nonlinearity_pct(currentp, frequencyp), nonlinearity_pct(currentn, frequencyn))
+
+    # both oscillators at the same current, so that the gm_stage mirrors' mismatch drops out
+    centrep = at_current(currentp, frequencyp, LOCK_CURRENT, "P")
+    centren = at_current(currentn, frequencyn, LOCK_CURRENT, "N")
+    centre = (centrep + centren) / 2
+    return {
+        "nonlinearity_pct": nonlinearity,
+        "f0_ratio": centre / FS,
+        "mismatch_pct": 100 * (centrep - centren) / centre,
+    }
+
 
 def main():
     table = Path(os.environ["SIGNOFF_DIR"]) / "frequencies.txt"
-    data = np.loadtxt(table, skiprows=1, ndmin=2)
-    if data.shape != (11, 3):
-        raise SystemExit(f"{table}: expected 11 rows of current and two frequencies, got {data.shape}")
-
-    current = data[:, 0]
-    worst = max(nonlinearity_pct(current, data[:, 1]), nonlinearity_pct(current, data[:, 2]))
-    print(f"nonlinearity_pct = {worst:.4f}")
+    for name, value in figures(table).items():
+        print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":

@@ -1,42 +1,39 @@
 * Current-controlled relaxation oscillator (CCRxO)
 .subckt oscillator ctrl pulse vbn vdda vss
 
-* timing capacitor, 20 units of 153 fF
-* 3.06 pF holds the DAC's phase step to about 0.07 of a cycle per clock (200 nA for
-* 977 ns against C_T times the 0.87 V trip depth), so the loop keeps its lock out to
-* 0.75 of full scale. The bottom plate goes to vdda so that supply steps move ctrl
-* together with the trip point.
+* timing capacitor, 5 units of 147 fF
+* The phase lock sets I_osc = fs C dV, so the count sets the lock current: 5 units plus the
+* trip device's gate (about 0.6 pF over the ramp) give f0 = fs at 0.65 uA at tt. The bottom
+* plate goes to vdda so that supply steps move ctrl together with the trip point.
 xunit1 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit2 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit3 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit4 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 xunit5 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit6 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit7 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit8 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit9 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit10 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit11 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit12 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit13 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit14 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit15 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit16 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit17 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit18 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit19 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-xunit20 ctrl vdda sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 
 * comparator
-* trip device, static trip 0.85 V below vdda at 100 nA (tt delay table), at every supply
-xtrip trip ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* starving sink, 100 nA: five vbn diode units (W=0.55 L=16 at 500 nA) in series. The
-* 400 ns delay at 0.22 uA (tt table) deepens the trip by only 30 mV, as the ramp runs on.
+* trip device, 8 fingers of 16/2 (256 um^2, sigma(Vt) 0.37 mV), trips about 0.88 V below vdda
+* at 500 nA at tt. The area is near the best for matching, because the gate charge that moves
+* with Vt adds to the timing charge: more area would need fewer MIM units.
+xtrip1 tripdrain ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtrip2 tripdrain ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtrip3 tripdrain ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtrip4 tripdrain ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtrip5 tripdrain ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtrip6 tripdrain ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtrip7 tripdrain ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtrip8 tripdrain ctrl vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+* cascode with its gate on vss, keeps the trip device's drain capacitance off the trip node
+xcascode trip vss tripdrain vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* sink, 500 nA: four vbn units, two series pairs in parallel, so sigma(I) is about 0.3 %
 xstarve1 trip vbn starve1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xstarve2 starve1 vbn starve2 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xstarve3 starve2 vbn starve3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xstarve4 starve3 vbn starve4 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xstarve5 starve4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xstarve2 starve1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xstarve3 trip vbn starve3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xstarve4 starve3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+* vbn decoupling, 3.3 pF of gate. The sink's gate charge changes by about 25 fC as it leaves
+* triode at each trip, and on a bare vbn that kick pulled the other oscillator by up to 0.3 %.
+xdecouple1 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
 * latch pull-up, L=0.5 so it beats the sink at once but loses to the clear device
 xlatch trip fire vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * clear device, minimum size and several times the latch pull-up, resets the trip node in under 1 ns
@@ -55,7 +52,7 @@ xgaten resetb armed vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.487 ad=0.
 xpulsep pulse resetb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xpulsen pulse resetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
-* reset switch, returns 3.06 pF to vdda within about 5 ns at tt
+* reset switch, returns the timing node to vdda within about 2 ns at tt
 xreset ctrl resetb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * reset width delay

@@ -5,36 +5,73 @@ from pathlib import Path
 import numpy as np
 
 SCRIPT = Path(__file__).parent.parent / "benches" / "oscillator_post.py"
+CURRENT = np.linspace(0.3e-6, 1.1e-6, 11)
 
 
 def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(folder)},
+    done = subprocess.run([sys.executable, str(SCRIPT)], env={"SIGNOFF_DIR": str(folder)},
                           capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split("=")
+        figures[name.strip()] = float(value)
+    return done, figures
 
 
-def write(folder, rows):
-    lines = ["current_a frequencyp_hz frequencyn_hz"] + [" ".join(f"{value:.9g}" for value in row) for row in rows]
+def write(folder, currentp, frequencyp, currentn, frequencyn):
+    rows = zip(currentp, frequencyp, currentn, frequencyn)
+    lines = ["currentp_a frequencyp_hz currentn_a frequencyn_hz"]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in rows]
     (folder / "frequencies.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_worst_of_the_two_oscillators(tmp_path):
-    current = np.linspace(0.1e-6, 0.35e-6, 11)
-    straight = 3.6e11 * current
-    bent = straight + 2e3 * ((current - 0.225e-6) / 0.125e-6) ** 2
-    write(tmp_path, zip(current, straight, bent))
-    done = run(tmp_path)
+def test_straight_lines_give_ratio_and_mismatch(tmp_path):
+    gain = 512e3 / 0.65e-6
+    write(tmp_path, CURRENT, gain * CURRENT, CURRENT, 0.99 * gain * CURRENT)
+    done, figures = run(tmp_path)
     assert done.returncode == 0, done.stderr
-    value = float(done.stdout.split("=")[1])
-    write(tmp_path, zip(current, bent, straight))
-    swapped = float(run(tmp_path).stdout.split("=")[1])
+    assert abs(figures["f0_ratio"] - 0.995) < 1e-4
+    assert abs(figures["mismatch_pct"] - 100 * 0.01 / 0.995) < 1e-3
+    assert figures["nonlinearity_pct"] < 1e-3
+
+
+def test_mismatch_taken_at_equal_current(tmp_path):
+    # N runs on 3 % more current along the same line, so the oscillators match
+    gain = 512e3 / 0.65e-6
+    write(tmp_path, CURRENT, gain * CURRENT, 1.03 * CURRENT, gain * 1.03 * CURRENT)
+    done, figures = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert abs(figures["mismatch_pct"]) < 1e-3
+    write(tmp_path, 1.03 * CURRENT, 1.02 * gain * 1.03 * CURRENT, CURRENT, gain * CURRENT)
+    done, figures = run(tmp_path)
+    assert abs(figures["mismatch_pct"] - 100 * 0.02 / 1.01) < 1e-3
+
+
+def test_worst_of_the_two_oscillators(tmp_path):
+    straight = 7.9e11 * CURRENT
+    bent = straight + 3e4 * ((CURRENT - 0.7e-6) / 0.4e-6) ** 2
+    write(tmp_path, CURRENT, straight, CURRENT, bent)
+    value = run(tmp_path)[1]["nonlinearity_pct"]
+    write(tmp_path, CURRENT, bent, CURRENT, straight)
+    swapped = run(tmp_path)[1]["nonlinearity_pct"]
     assert value == swapped > 1.0
 
 
 def test_short_table_fails(tmp_path):
-    current = np.linspace(0.1e-6, 0.35e-6, 10)
-    write(tmp_path, zip(current, current, current))
-    assert run(tmp_path).returncode != 0
+    write(tmp_path, CURRENT[:10], CURRENT[:10], CURRENT[:10], CURRENT[:10])
+    assert run(tmp_path)[0].returncode != 0
+
+
+def test_lock_current_outside_the_sweep_fails(tmp_path):
+    low = np.linspace(0.1e-6, 0.6e-6, 11)
+    write(tmp_path, low, 7.9e11 * low, low, 7.9e11 * low)
+    assert run(tmp_path)[0].returncode != 0
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "frequencies.txt").write_text("currentp_a frequencyp_hz currentn_a frequencyn_hz\n1 2 x 4\n")
+    assert run(tmp_path)[0].returncode != 0
 
 
 def test_missing_table_fails(tmp_path):
-    assert run(tmp_path).returncode != 0
+    assert run(tmp_path)[0].returncode != 0
