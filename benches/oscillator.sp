@@ -158,8 +158,8 @@ end
 * edges, dead time and supply current from a second run near 0.65 uA with a fine step
 * The long run's 20 ns step blurs the 10 % point of the pulse's rising edge.
 destroy all
-alter @vtune[pwl] = [ 0 0.85 ]
-let finestop = w1 + 3*period5
+alter @vtune[pwl] = [ 0 0.85 1 0.85 ]
+let finestop = w1 + 4*period1
 save v(pulsep) v(pulsen) v(xpair.xp.trip) v(xpair.xp.resetb) i(vsense)
 tran 0.5n $&finestop 0 0.5n uic
 let settled = w1

@@ -4,7 +4,7 @@ Relaxation oscillator
 Each half of the quantizer is a current-controlled relaxation oscillator (CCRxO), after the one in
 "A 0.22-uW Single-Bit VCO-Based Time-Domain Sensor-to-Digital Front-End With Reduced Supply
 Sensitivity" (H. Hu, S. Gupta), sections II and IV.A. The control current sunk from ``ctrl`` discharges
-the timing capacitor from vdda. When ``ctrl`` is about 0.9 V below vdda the comparator trips, a
+the timing capacitor from vdda. When ``ctrl`` is about 0.88 V below vdda the comparator trips, a
 full-swing stage fires a PMOS reset switch that returns ``ctrl`` to vdda, and ``pulse`` gives one
 positive pulse per reset. The frequency is close to f = 1/(C_T dV / I + td), with dV the trip depth
 and td the time between the trip and the end of the reset.
@@ -20,13 +20,13 @@ Ports
      - Use
    * - oscillator
      - ctrl
-     - timing node, sunk by the gm_stage cascodes (0.10 to 0.35 uA, 0.22 uA at zero input)
+     - timing node, sunk by the gm_stage cascodes (about 0.3 to 1.1 uA, 0.65 uA at lock at tt)
    * -
      - pulse
      - one full-swing positive pulse per reset, clocks the retimer's toggle flop
    * -
      - vbn
-     - NMOS bias for the comparator's starving sink
+     - NMOS bias for the comparator's sink, decoupled inside each oscillator
    * -
      - vdda, vss
      - analog supply
@@ -37,69 +37,66 @@ Ports
 Circuit
 -------
 
-The timing capacitor is twenty cap_mim_m3_1 units of 8.57 um by 8.57 um (153 fF each, 3.06 pF in
-all), with the bottom plate on vdda. C_T is a count of units. The count is set by the DAC's phase
-step, not by f0 alone: one RZ pulse of I_D = 212 nA for 977 ns must move the phase difference by no
-more than about 0.07 of a cycle, or the loop slips near full scale (the quantizer study's section on
-the transistor loop). An earlier cut had eight units (1.22 pF, f0 = 205 kHz) and slipped at +15 mV.
-The forty units of the pair fit an 8 by 5 common-centroid array when the core is drawn.
+Under the phase lock the oscillators run at f0 = fs = 512 kHz, and the lock adds current until
+I_osc = fs C dV. At tt that is 0.65 uA per side (about 0.21 uA from the mirror and 0.44 uA from
+the lock sinks). The timing capacitor is five cap_mim_m3_1 units of 8.57 um by 8.57 um (147 fF
+each), with the bottom plate on vdda so that supply steps move ``ctrl`` together with the trip
+point. The trip device's gate adds about 0.6 pF over the ramp, so five units put f0 at fs at
+0.65 uA.
 
-The comparator's first stage is a pfet_01v8 (W=1, L=0.5) whose source is vdda and whose gate is
-``ctrl``, against an nfet_01v8 sink on vbn. The sink is five of the bias block's vbn units
-(W=0.55, L=16, 500 nA) in series, so it takes 100 nA. The trip node rises when the PMOS carries
-more than the sink, which happens at a fixed VSG (0.86 V at tt). The trip point is therefore measured
-from vdda, and f0 does not move with the supply. The crossbar current of this stage can never exceed
-the sink's 100 nA, and it flows only near the end of each ramp.
+The comparator's first stage is a large pfet_01v8 (eight fingers of W=16, L=2, 256 um^2) whose
+source is vdda and whose gate is ``ctrl``. A PMOS cascode with its gate on vss keeps the trip
+device's drain capacitance off the trip node. The sink is four of the bias block's vbn units
+(W=0.55, L=16) as two series pairs in parallel, so it takes 500 nA once it leaves triode. The
+trip node rises when the PMOS carries more than the sink, about 0.88 V below vdda at tt, 0.95 V
+at ss_cold and 0.79 V at ff_hot. The trip point is measured from vdda, so f0 moves little with
+the supply.
 
-A weak PMOS latch (W=0.42, L=0.5) from the ``fire`` node back to the trip node makes the decision
-regenerative. Without it, the reset switch starts to conduct while the trip node is still moving,
-and the loop settles into a slow linear equilibrium instead of oscillating. Three minimum inverters
-follow (``fire``, ``armed``, ``resetb``), so the reset gate and ``pulse`` switch only after the latch
-has snapped. ``resetb`` drives the reset switch (pfet_01v8, W=8, L=0.15, about 1 mA) through a gate driver four
-times minimum, and the pulse driver, which is not starved because the kit DFF accepts at most 1.5 ns of clock transition.
+A weak PMOS latch (W=0.42, L=0.5) from ``fire`` back to the trip node makes the decision
+regenerative. Three inverters follow (``fire``, ``armed``, ``resetb``). ``resetb`` drives the
+reset switch (pfet_01v8, W=8, L=0.15) through a driver four times minimum, and the pulse driver
+is not starved because the kit DFF accepts at most 1.5 ns of clock transition. An L=4 inverter
+pair sets the reset width (about 12 ns at tt), after which ``clear`` pulls the trip node down
+against the latch.
 
-The reset width is set by an inverter of L=4 devices loaded by another L=4 inverter, about 9 ns at
-tt. After it, ``clear`` turns on a minimum NMOS that pulls the trip node down against the latch,
-which ends the reset. The switch returns ``ctrl`` to vdda within about 5 ns, so the remaining width is
-margin for the slow corner. From a supply ramp with no operating point, ``ctrl`` follows vdda through
-C_T, the trip device stays off, and the first ramp starts by itself.
+Matching
+--------
 
-The dead time is the time from the trip node crossing vdda/2 to ``resetb`` rising through 0.8 vdda.
-The control current's charge is lost during this interval.
+The oscillators sit outside both choppers, so their P/N frequency difference reaches DOUT as a
+density offset of (df/f0)/g. The trip device dominates. Its Vt mismatch moves the trip point,
+and it also shifts the gate's C-V curve, so the gate charge over the ramp moves with it. The
+second effect means that a larger device needs fewer MIM units and gains little: with 128, 256
+and 384 um^2 the estimate of sigma(fP - fN)/f0 is 0.104, 0.092 and 0.093 %. The MIM units add
+about 0.035 % at five units.
 
-Comparator delay table
-----------------------
+Each sink's gate charge changes by about 25 fC when it leaves triode at a trip. On a bare vbn
+that kick pulled the other oscillator, and ten samples with a shared vbn gave sigma = 0.26 %
+with the two oscillators pushed apart to about +-0.3 %. With ideal buffers on vbn the same
+samples gave 0.09 %. Each oscillator therefore carries 3.3 pF of NMOS gate on vbn.
 
-``python3 -m tools.delay_table`` simulates the oscillator alone with an ideal control current and a
-vbn diode fed 250, 500 and 1000 nA, and writes ``tables/delay_tt.csv``, ``delay_ss_cold.csv`` and
-``delay_ff_hot.csv``. Each row gives the ramp slope, the trip depth below vdda (dynamic, and static
-from a DC sweep of the first stage alone), the delay from the ramp crossing the static trip point to
-the trip node crossing vdda/2, the dead time and the frequency. The tables use the kit's nominal
-MIM cap at every corner. We chose the 100 nA sink from these tables. At tt the delay is 504 ns at
-0.10 uA and 335 ns at 0.35 uA on the 3.06 pF ramp, but the ramp keeps running during it, so it only
-deepens the trip by 20 to 42 mV (0.874 to 0.896 V below vdda over the range, against 0.854 V static).
-Doubling the sink shortens the delay by about 30 % and deepens the static trip by 43 mV. The dead time
-(12.2 ns at tt) does not depend on the sink, because the reset width delay sets it.
+The simulator's own error is of the same order. With reltol = 1e-4, ten samples whose devices
+all had their mismatch scaled down by 10 still gave sigma = 0.085 %, and with reltol = 1e-5 and
+chgtol = 1e-16 they gave 0.009 %. The bench uses the tighter settings.
 
 Testbench
 ---------
 
-``benches/oscillator.sp`` drives the pair through cascoded nfet_01v8 mirrors (W=1, L=4, cascode
-W=1, L=1), as at the gm_stage outputs, and steps both control currents through 11 values from 0.10
-to 0.35 uA. The cascode gate comes from two stacked L=8 diodes at 500 nA (vcas near 1 V), which
-keeps the mirror ratio within 0.3 % over the sweep. Each ``pulse`` clocks a sky130_fd_sc_hd__dfxbp_1
-with D tied to Q_N on its own vddd. vdda and vddd come from {vdd} through 10 ohm each, and vbn comes
-from the bias block fed 500 nA. The run starts from a supply ramp with ``uic``.
+``benches/oscillator.sp`` drives the pair through gm_stage's own outputs, with the bias block
+fed 500 nA, the input shorted through 10 kohm per side and the chopper held (chop high). The
+bench steps vtune through 11 levels from 0.50 to 1.15 V, which sweeps the current per side from
+about 0.3 to 1.1 uA at tt. A 0 V ammeter sits between each gm_stage output and its ``ctrl`` pin,
+and its current is averaged over the counted periods, so every point has its own measured
+current. Each ``pulse`` clocks a sky130_fd_sc_hd__dfxbp_1 with D tied to Q_N on its own vddd, as
+in the retimer. vdda and vddd come from {vdd} through 10 ohm each, and the run starts from a
+supply ramp with ``uic``.
 
 Each window settles for 1.5 periods and then times five periods where ``ctrl`` falls through
 vdda - 0.45 V. The ramp is linear there, so interpolation across the 20 ns maximum step is exact.
-The run uses gear integration with reltol = 1e-4. With the default reltol of 1e-3, two identical
-oscillators differed by up to 0.1 %, and with 1e-4 they agree to the printed digits.
-``benches/oscillator_post.py`` reads ``frequencies.txt`` from the run folder and prints the worse of
-the two oscillators' ``nonlinearity_pct`` (largest departure from the least-squares line over the
-fitted span, from ``tools/measure.py``). A second, short run at 0.22 uA with a 0.5 ns step gives the
-pulse edges and the dead time, because the long run's step blurs the 10 % point of a sub-ns edge.
-One corner takes about 3 minutes.
+``benches/oscillator_post.py`` reads ``frequencies.txt`` (current and frequency of P and N at
+each level) and prints the worse of the two ``nonlinearity_pct``, ``f0_ratio`` and
+``mismatch_pct``. For the last two it interpolates each oscillator's f(I) to 0.65 uA, so the
+gm_stage mirrors' own mismatch does not count. A second, short run near 0.65 uA with a 0.5 ns
+step gives the pulse edges, the dead time and the pair's supply current.
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -107,78 +104,72 @@ One corner takes about 3 minutes.
    * - Figure
      - Meaning
    * - nonlinearity_pct
-     - worst of P and N over 0.10 to 0.35 uA (specification limit 2 %)
-   * - f0_khz, f0_ratio
-     - frequency of P at 0.22 uA, and its ratio to fs = 512 kHz
+     - worst of P and N over about 0.3 to 1.1 uA (specification limit 2 %)
+   * - f0_ratio
+     - mean of P and N at 0.65 uA, over fs = 512 kHz
    * - mismatch_pct
-     - (fP - fN)/fP at 0.22 uA. It is zero on the schematic and meant for the extracted core
+     - 100 (fP - fN)/f0, both at 0.65 uA (project row: 3 sigma over ten samples at most 0.25 %)
    * - pulse_transition_ns
      - worst 10-90 % edge of either ``pulse`` at its flop's clock pin
    * - dead_ns
-     - trip to end of reset, oscillator P
+     - trip node crossing vdda/2 to ``resetb`` rising through 0.8 vdda, oscillator P
    * - supply_ua
-     - average vdda current of the pair at 0.22 uA each, including both control currents
+     - average vdda current of the pair near 0.65 uA each, including both control currents
 
 Results
 -------
 
-Schematic, from the full ``signoff run signoff/frontend.toml`` on 2026-12-21 (the corners include
-the MIM cap's high and low corners at ss_cold and ff_hot).
+Schematic, nominal devices, from ``signoff sim signoff/frontend.toml oscillator --corner CORNER
+--samples 0 -j 1`` at each corner (the corners include the MIM cap's high and low corners at
+ss_cold and ff_hot). f0/fs is taken at 0.65 uA per side, so at ss_cold and ff_hot it shows how far
+the lock must move the current.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - f0 (kHz)
-     - f0/fs
+     - Current range (uA)
+     - f0/fs at 0.65 uA
      - Nonlinearity (%)
      - Dead time (ns)
      - Pulse edge (ns)
-     - Pair supply (uA)
+     - CPU (s)
    * - tt
-     - 79.8
-     - 0.156
-     - 0.30
-     - 12.2
-     - 0.06
-     - 0.48
+     - 0.31 to 1.10
+     - 1.016
+     - 0.74
+     - 12.3
+     - not measured
+     - 685
    * - ss_cold
-     - 64.5
-     - 0.126
-     - 0.23
-     - 18.7
-     - 0.07
-     - 0.46
+     - 0.27 to 1.00
+     - 0.871
+     - 0.59
+     - not measured
+     - not measured
+     - 479
    * - ff_hot
-     - 102.8
-     - 0.201
-     - 0.39
-     - 8.9
+     - 0.34 to 1.17
+     - 1.225
+     - 0.95
+     - 9.0
      - 0.05
-     - 0.58
+     - 878
 
-The departure from the line stays under 0.4 % at every corner. The frequency per unit current falls
-slightly over the range, mostly from the fixed dead time and the comparator's slope-dependent
-overshoot. The pair's supply current less the two 0.22 uA control currents is the comparators and
-logic, about 20 nA per oscillator at tt. ``mismatch_pct`` prints 0.04 % at ff_hot on the schematic,
-which is the bench's own timing resolution, not mismatch.
+At tt the frequency against current is 252, 433, 565, 691 and 854 kHz at 0.31, 0.54, 0.71, 0.88
+and 1.10 uA. In these runs the fine second run kept vtune at its first level, so at tt and
+ss_cold the second trip fell past its end and the edge measures failed. The bench now sets two
+points in the altered PWL and runs four of the slowest periods, which has not been run yet.
 
-Corner spread of f0
--------------------
-
-f0 moves by -19 % at ss_cold and +29 % at ff_hot. The supply does not contribute, but the MIM cap's
-corner (+11.5 % at ss_cold, -11 % at ff_hot) and the trip depth (0.93 V at ss_cold, 0.86 V at tt and
-0.76 V at ff_hot at 0.22 uA) move f0 in the same direction at each locked corner. A trip point at a
-fixed fraction of vdda would cancel most of the cap corner at the locked corners (vdda is low where
-the cap is high), but it would move f0 by -19 % to +25 % at the supply crossings. At ff_hot the
-bench's f0 at 0.22 uA is 0.20 fs, next to the quantizer's hole at 1/5. In the loop the oscillators
-run faster there (118 kHz, 0.23 fs), because the mirrors carry more current, and the loop misses its
-density row. A coarse C_T trim (units switched in, as in the reference design's section IV.A) or
-the phase lock are the remedies for the spread.
+The mismatch figures above come from a shorter deck with ideal 0.65 uA control currents, not from
+this bench. Ten samples of this bench at tt have not been run, so ``oscillator_mismatch`` is not
+measured yet. The estimate for the present circuit is sigma(fP - fN)/f0 of about 0.1 %, so
+3 sigma would be about 0.3 % against the row's 0.25 %.
 
 Limits of this cut
 ------------------
 
-The lowest ``ctrl`` level is about vdda - 0.93 V at ss_cold (0.69 V), and the gm_stage cascodes must
-stay saturated down to it. Only the schematic has been simulated. No mismatch samples or supply
-crossings were run on this block.
+One corner of this bench takes 8 to 15 CPU-minutes with reltol = 1e-5, which is too long for three
+corners and ten samples in CI. The lowest ``ctrl`` level is about vdda - 0.98 V at ss_cold (0.64 V),
+and the gm_stage cascodes must stay saturated down to it. The core has not been drawn, so every
+figure here is from the schematic.
