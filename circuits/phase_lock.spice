@@ -1,19 +1,19 @@
 * Common-mode phase lock: two charge pumps, the lock-point offset and the loop filter
 .subckt phase_lock upp dnp upn dnn testen vbn vbp vtune vdda vss
 
-* pump reference, I_cp = 24 nA
-* 0.24 of a vbp unit (pfet_01v8_lvt W=12.7 L=4 at 100 nA)
-xp_ref nref vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 as=0.8845 ad=0.8845 ps=6.68 pd=6.68
+* pump reference, I_cp = 12 nA
+* 0.12 of a vbp unit (pfet_01v8_lvt W=12.7 L=4 at 100 nA)
+xp_ref nref vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
 * NMOS diode of the pump mirror; L=8 keeps the DN sinks' match to the UP sources under 2 %
 xn_ref nref nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
 * test mode pulls the mirror gate to vss, so the DN sinks and the offset carry nothing and vtune holds
 xn_hold nref testen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* UP sources, 24 nA each, straight from vbp like the reference
-xp_upp supp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 as=0.8845 ad=0.8845 ps=6.68 pd=6.68
-xp_upn supn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 as=0.8845 ad=0.8845 ps=6.68 pd=6.68
+* UP sources, 12 nA each, straight from vbp like the reference
+xp_upp supp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
+xp_upn supn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
 
-* DN sinks, 24 nA each, the reference diode repeated
+* DN sinks, 12 nA each, the reference diode repeated
 xn_dnp sdnp nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
 xn_dnn sdnn nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
 
@@ -26,7 +26,7 @@ xs_upn vtune upn supn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad
 xs_dnp vtune dnp sdnp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs_dnn vtune dnn sdnn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* lock-point offset, 0.32 I_cp = 7.7 nA, always on outside test mode
+* lock-point offset, 0.32 I_cp = 3.8 nA, always on outside test mode
 * Locked to CLK falling alone the mean phase would sit at c = 0.5. This sink asks each clock
 * for 0.32 T of net UP from the two pumps, which moves the lock point to c = 0.34.
 * A switch on run opens it in hold.
@@ -44,11 +44,9 @@ xp_run run testen vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0
 xn_run run testen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * loop filter: R in series with C1; the lock sinks' gates (0.9 pF) are C2
-* Kv is about 2.1 MHz/V at tt (the lock sinks' gm over the 0.64 uA oscillator current, times fs).
-* With 2 x 24 nA a cycle of mean phase and R = 1 Mohm the loop crosses over at 1.0e5 rad/s
-* (0.2 rad a clock), C1 = 24 pF puts the zero 2.4 times lower, and the gate capacitance puts
-* the third pole 11 times higher. A first cut with 40 nA, 2 Mohm, 6.6 pF and 0.7 pF of MIM C2
-* crossed over at 3.4e5 rad/s next to its third pole and oscillated.
+* Kv is about 4.5 MHz/V at tt (measured in the loop). With 2 x 12 nA a cycle of mean phase
+* and R = 1 Mohm the loop crosses over at 1.1e5 rad/s (0.2 rad a clock), C1 = 24 pF puts the
+* zero 2.6 times lower, and the gate capacitance puts the third pole 10 times higher.
 * 1.0 Mohm: 2000 ohm/sq, weff 0.271 um at w=0.35, so l=135.6 um
 xr_zero vtune filter vss sky130_fd_pr__res_xhigh_po_0p35 l=135.6
 * C1 is split six units to vdda and seven to vss, so the supply ramp presets the filter to

@@ -128,3 +128,96 @@ Second review
        holds and is flagged valid, and TESTEN must be low between codes. The
        self-checking bench must run that sequence.
      - ``testmode`` in ``signoff/pending``.
+
+Review of the phase lock and of the first transistor cut
+--------------------------------------------------------
+
+The plan was revised to lock the oscillators' mean phase to CLK, and the revision and the
+landed first cut were reviewed again. Figures below name the run that gave them; the README's
+results table carries the sign-off figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A lock to either CLK edge puts the mean phase at 0 or 0.5, where DOUT sticks, and a
+       delay chain of kit cells for the 0.34 lock point spreads too far over the corners.
+     - blocker
+     - One phase-frequency detector for each oscillator against CLK falling, in the retimer;
+       a constant sink of 0.32 I_cp from the pump's own mirror in ``phase_lock`` moves the
+       lock point to 0.34.
+     - ``phaselock`` bench prints ``c_settled`` at every corner; ``lock_startup`` and
+       ``lock_stability`` rows.
+   * - The test-mode counter aliases at f0 = fs when it counts on CLK.
+     - major
+     - Not built yet: the counter counts togglep in its own domain with a synchronised gate.
+     - ``testmode`` in ``signoff/pending``.
+   * - Under the lock, g follows the free-running spread (about 0.24 to 0.46), which narrows
+       the usable band of the lock point.
+     - major
+     - Nominal g about 0.3; the lock study sweeps g from 0.24 to 0.46 and finds c = 0.29 to
+       0.40 at 63 dB or more at every g (``doc/quantizer.rst``).
+     - ``make study-lock``.
+   * - The test-mode pair and the pull-in strain CI.
+     - major
+     - The filter presets to 0.46 vdd from the supply ramp, so the pull-in starts near the lock
+       point; every loop run's time limit is at least twice its measured wall time.
+     - CI wall time in the README.
+   * - Hold droop errs the test-mode gain by droop/g.
+     - minor
+     - In hold the DN and offset switches are pulled off by -vtune of gate drive and the
+       offset sink is opened; 24 pF on the filter.
+     - ``hold`` bench prints ``droop_pct`` at every corner (an estimate from the operating
+       point's leakage).
+   * - Kit toggle flops flip with no clock, and the loop bench counted the flips as lock.
+     - blocker
+     - chgtol 1e-15 in every deck with kit flops (``doc/simulation.rst``). The loop bench
+       counts oscillator pulses and voids its figure when any toggle edge lacks its pulse,
+       and checks that the mean phase has settled before it counts.
+     - ``flops`` bench with the ``toggle_faults`` row at every corner; every loop run.
+   * - Oscillator P/N mismatch is 1.4 % sigma from the 0.5 um^2 trip device, and nothing
+       measures it.
+     - major
+     - Trip device of eight 16/2 fingers, a four-unit sink, vbn decoupling in each oscillator.
+       The attempts and their figures are in ``doc/oscillator.rst``.
+     - ``oscillator_mismatch`` row (ten samples, 3 sigma at most 0.25 %).
+   * - The DAC reference noise is left out of the noise figure.
+     - major
+     - vbn diode and DAC units from one unit device, nine units in the diode; a data-half
+       ``.noise`` state.
+     - ``noise`` bench prints ``dac_reference_uvrms`` beside ``noise_uvrms``
+       (``doc/noise.rst``).
+   * - The DAC unit current moves -6 % to +8 % over corners.
+     - major
+     - Units and reference from the same device: I_D moves +0.5 % and -0.8 %.
+     - ``headroom`` bench prints I_D and gm/I_D at every corner (``doc/headroom.rst``).
+   * - The sum-node diode starves at ss_cold near full scale, and the pair leaves saturation
+       at ff_hot.
+     - major
+     - 140 nA bleed of unit devices; replica at half the pair's density, wider mirrors.
+     - ``headroom`` bench: 65.7 nA at ss_cold, pair margin 70 mV at ff_hot
+       (``doc/headroom.rst``).
+   * - The RZ enable starts each data half on the previous steering.
+     - minor
+     - The enable comes from a kit flop on CLK whose clock is four buffers late and whose
+       reset follows CLK.
+     - Every loop run (the enable is in the loop).
+   * - The IP never sees 5 ns clock edges.
+     - minor
+     - The benches drive CLK and CHOP straight from 5 ns sources; the retimer buffers them
+       (clkbuf_4 and buf_1).
+     - Every deck with the retimer.
+   * - The oscillator bench uses its own mirror and too narrow a range.
+     - minor
+     - It drives the pair through gm_stage and bias, stepping vtune over 0.3 to 1.1 uA.
+     - ``oscillator_linearity`` row.
+   * - Loop runs time out on a busy machine.
+     - major
+     - chgtol 1e-15 without trtol (0.42 of the CPU of the earlier clean setting), the pull-in
+       shortened by the filter preset, and each bench's ``minutes`` set from its measured
+       wall time in a whole sign-off run.
+     - CPU figures in ``doc/loop.rst``; CI wall time in the README.

@@ -1,0 +1,98 @@
+Simulation settings for the kit flops
+=====================================
+
+Every deck that simulates kit flops runs with
+
+::
+
+   .options method=gear reltol=1e-4 chgtol=1e-15 klu
+
+and a 100 ns maximum step. This page records why.
+
+The fault
+---------
+
+The retimer's kit flops (sky130_fd_sc_hd) carry no junction or wiring capacitance in their
+plain netlists, so their latch nodes hold a fraction of a femtocoulomb. When ngspice takes a
+long step across a quiet stretch, the truncation-error check on charge does not see a latch
+node jump, and a toggle flop can change state with its clock at 0 V. In the flop bench of an
+earlier revision at ff_hot with gear, reltol 1e-4 and the default chgtol (1e-14), the toggle of
+P changed state 25 ns before its own pulse at 28.19 us, in one 0.13 ns step after a 38 ns step,
+with the oscillator's clock pin at 0 V. Each such flip moves the loop by a whole oscillator
+cycle, so a loop figure taken across one is worthless. The loop bench therefore voids its
+figure whenever a toggle edge has no pulse next to it (``loop_post.py``), and the flop bench
+``benches/flops.sp`` counts such edges as ``toggle_faults`` at every corner.
+
+The search
+----------
+
+The deck for the search was the flop bench of an earlier revision: bias, gm_stage, the
+oscillator pair with nine 153 fF units, the retimer with its phase detector, vtune held by a
+source, +5 mV in, the DAC held in its zero state, at ff_hot. A toggle fault is a toggle edge
+more than 5 ns before or 20 ns after any pulse of its oscillator, or a pulse with other than one
+toggle edge in that window. CPU is user time on one core of this machine with other runs beside
+it, so it is good to about 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (all with gear and KLU)
+     - Clocks
+     - Pulses P, N
+     - Toggle faults
+     - CPU (s)
+   * - reltol 1e-4
+     - 150
+     - 234, 228
+     - 244
+     - 793
+   * - reltol 1e-4, kit flops extracted by Magic (C only)
+     - 150
+     - 234, 228
+     - 126
+     - 1056
+   * - reltol 1e-4, 5 ns maximum step
+     - 28
+     - 43, 42
+     - 29
+     - 219
+   * - reltol 3e-4, chgtol 1e-15
+     - 28
+     - 43, 42
+     - 60
+     - 185
+   * - reltol 1e-4, chgtol 3e-15
+     - 28
+     - 43, 42
+     - 5
+     - 192
+   * - reltol 1e-4, trtol 1
+     - 28
+     - 43, 42
+     - 4
+     - 354
+   * - reltol 1e-4, chgtol 1e-15
+     - 28
+     - 43, 42
+     - 0
+     - 354
+   * - reltol 1e-4, chgtol 1e-16
+     - 28
+     - 43, 42
+     - 0
+     - 517
+   * - reltol 1e-4, chgtol 1e-16, trtol 1
+     - 28
+     - 43, 42
+     - 0
+     - 841
+
+The charge tolerance is what matters. A shorter maximum step alone, and extraction of the kit
+flops alone, both left faults. chgtol 1e-15 is the cheapest setting with none in this sample,
+at 1.6 times the CPU of the faulty default and 0.42 times that of chgtol 1e-16 with trtol 1,
+the setting that had cleared the whole loop at ff_hot before.
+
+The sample above is 28 clocks at one corner. The project's own row ``toggle_faults`` holds
+the flop bench (150 clocks, the current circuits) to zero at every corner in each sign-off run,
+and each loop run checks its own counted window, so a setting that is not clean enough shows
+up as a failure, not as a wrong density.
