@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/frontend.toml
 
-.PHONY: test pytest signoff pending loop tables study headroom crossings
+.PHONY: test pytest signoff pending loop tables study headroom crossings layout
 
 # the README's test command: every step runs, and any failure fails it
 test:
@@ -44,3 +44,7 @@ headroom:
 # each block's shortest bench at the crossings of the ranges (not run by CI; doc/crossings.csv)
 crossings:
 	$(PYTHON) -m tools.crossings
+
+# the drawn oscillator core (build/layout/oscillator_pair.gds), read by both configurations
+layout:
+	$(PYTHON) layout/oscillator_pair.py
