@@ -48,7 +48,8 @@ STRAP_WIDTH = 0.4
 # MIM array
 UNIT = 8.57
 COLUMN_GAP = 1.4
-ROW_GAP = 2.2
+ROW_GAP = 2.7
+SHIELD = 0.4
 BUS_WIDTH = 1.0
 SHEET_MARGIN = 2.0
 
@@ -322,16 +323,29 @@ def capacitor_array(top, centre_y):
                     tabs = ["left", "right"]
             mim_unit(top, x, y, tabs)
             # top plate stub to its bus
+            bus_top = y + UNIT / 2 + ROW_GAP - 0.6
+            bus_bottom = y - UNIT / 2 - ROW_GAP + 0.6
             if kind == "P":
-                box(top, MET4, x - 1.0, y + UNIT / 2, x + 1.0, y + UNIT / 2 + ROW_GAP / 2 + BUS_WIDTH / 2)
+                box(top, MET4, x - 1.0, y + UNIT / 2, x + 1.0, bus_top)
             elif kind == "N":
-                box(top, MET4, x - 1.0, y - UNIT / 2 - ROW_GAP / 2 - BUS_WIDTH / 2, x + 1.0, y - UNIT / 2)
+                box(top, MET4, x - 1.0, bus_bottom, x + 1.0, y - UNIT / 2)
+
+            # A vdda shield lies between each bus and every core unit that is not its own, so
+            # that the two timing nets do not couple along the buses.
+            if row == 0:
+                for sign, own in ((1, "P"), (-1, "N")):
+                    if kind != own:
+                        edge = y + sign * (UNIT / 2 + 0.4)
+                        box(top, MET4, x - UNIT / 2 - 0.5, min(edge, edge + sign * SHIELD),
+                            x + UNIT / 2 + 0.5, max(edge, edge + sign * SHIELD))
+                        for offset in (-3.2, 0.0, 3.2):
+                            via3(top, x + offset, edge + sign * SHIELD / 2)
 
     outer = columns * pitch_x + UNIT / 2
     box(top, MET3, -outer - SHEET_MARGIN, centre_y - pitch_y - UNIT / 2 - SHEET_MARGIN,
         outer + SHEET_MARGIN, centre_y + pitch_y + UNIT / 2 + SHEET_MARGIN)
-    bus_p = centre_y + UNIT / 2 + ROW_GAP / 2
-    bus_n = centre_y - UNIT / 2 - ROW_GAP / 2
+    bus_p = centre_y + UNIT / 2 + ROW_GAP - 0.6 - BUS_WIDTH / 2
+    bus_n = centre_y - UNIT / 2 - ROW_GAP + 0.6 + BUS_WIDTH / 2
     return bus_p, bus_n, outer + SHEET_MARGIN
 
 
