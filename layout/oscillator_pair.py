@@ -86,12 +86,11 @@ def contact_column(cell, x, y0, y1):
     return start - 0.145
 
 
-def mosfet(cell, x0, y0, width, length, nets, pmos):
+def mosfet(cell, x0, y0, width, length, nets):
     """One device row segment: nets alternate diffusion, gate, diffusion, ...
 
     Returns the terminals as (net, x, bottom of the met1 stub) and the right edge.
     """
-    fingers = (len(nets) - 1) // 2
     terminals = []
     x = x0
     for index, net in enumerate(nets):
@@ -120,7 +119,6 @@ def mosfet(cell, x0, y0, width, length, nets, pmos):
             terminals.append((net, centre, pad - 0.06))
             x += length
     box(cell, DIFF, x0, y0, x, y0 + width)
-    assert fingers >= 1
     return terminals, x
 
 
@@ -217,7 +215,7 @@ def oscillator():
         terminals = []
         top = diff_bottom
         for width, length, nets in row["devices"]:
-            found, x = mosfet(cell, x, diff_bottom, width, length, nets, pmos)
+            found, x = mosfet(cell, x, diff_bottom, width, length, nets)
             terminals += found
             top = max(top, diff_bottom + width + PAD_OFFSET + CONTACT + 0.1)
             x += DEVICE_GAP
