@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/frontend.toml
+CONFIGS := signoff/oscillator_pair.toml signoff/frontend.toml
 
 .PHONY: test pytest signoff pending loop tables study headroom crossings layout
 
@@ -14,8 +15,11 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration, the drawn core's first; both run even when the first fails
+signoff: layout
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
