@@ -30,17 +30,17 @@ vtune vtune 0 dc {vhold} ac 1
 .control
 op
 let leakage = -i(vtune)
-let gm_lock = @m.xgm.xn_lock_p.msky130_fd_pr__nfet_01v8[gm]
 let oscillator = -i(vosc)
 * vectors die with their plot, so the results travel as variables
 set leakage = "$&leakage"
-set gm_lock = "$&gm_lock"
 set oscillator = "$&oscillator"
 
 ac lin 1 100 100
 let capacitance = imag(-i(vtune))/(2*pi*100)
+* the lock sinks' transconductance into one oscillator, at 100 Hz
+let gm_lock = abs(real(i(vosc)))
 let droop_v = abs($leakage)*2048*tclk/capacitance
-let droop_pct = 100*droop_v*$gm_lock/$oscillator
+let droop_pct = 100*droop_v*gm_lock/$oscillator
 let leakage_pa = $leakage*1e12
 let vtune_pf = capacitance*1e12
 echo "leakage_pa = $&leakage_pa"

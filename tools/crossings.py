@@ -37,19 +37,25 @@ def run(bench, corner):
     figures = dict(FIGURE.findall(first.split(":", 1)[1])) if ":" in first else {}
     if " and " in first.rsplit(",", 1)[-1]:
         figures.update(figures_from_log(bench, corner))
-    status = "ran" if done.returncode == 0 and figures else f"failed (exit {done.returncode})"
+    if not figures:
+        status = f"failed (exit {done.returncode}, no figures)"
+    elif done.returncode != 0:
+        status = "ran, a row missed"
+    else:
+        status = "ran"
     return bench, corner, status, figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES)
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.csv"))
     args = parser.parse_args(argv)
 
     # one bench's corners run one after another, since signoff empties a bench's run folder
     with ThreadPoolExecutor(args.jobs) as pool:
-        per_bench = pool.map(lambda bench: [run(bench, corner) for corner in CORNERS], BENCHES)
+        per_bench = pool.map(lambda bench: [run(bench, corner) for corner in CORNERS], args.benches)
         results = [result for results in per_bench for result in results]
 
     with open(args.out, "w", newline="") as handle:
@@ -61,7 +67,7 @@ def main(argv=None):
                 writer.writerow([bench, corner, status, "", ""])
             for name, value in figures.items():
                 writer.writerow([bench, corner, status, name, value])
-    failed = [f"{bench} at {corner}" for bench, corner, status, _ in results if status != "ran"]
+    failed = [f"{bench} at {corner}" for bench, corner, status, _ in results if status.startswith("failed")]
     if failed:
         raise SystemExit("crossing runs that failed: " + ", ".join(failed))
 
