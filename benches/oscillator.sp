@@ -1,84 +1,116 @@
 oscillator: pair driven by gm_stage at 11 lock currents, toggle flop loads
 
 * schedule
-* Each window holds one vtune level. Its length comes from the tt period at that level's current,
-* with margin for ss_cold; 1.5 periods settle and the next nper are counted.
-.param tramp = 2u
-.param nper = 5
-.param margin = 1.4
-.param period1 = {0.65u/(512e3*0.31u)}
-.param period2 = {0.65u/(512e3*0.4u)}
-.param period3 = {0.65u/(512e3*0.46u)}
-.param period4 = {0.65u/(512e3*0.536u)}
-.param period5 = {0.65u/(512e3*0.62u)}
-.param period6 = {0.65u/(512e3*0.707u)}
-.param period7 = {0.65u/(512e3*0.79u)}
-.param period8 = {0.65u/(512e3*0.87u)}
-.param period9 = {0.65u/(512e3*0.95u)}
-.param period10 = {0.65u/(512e3*1.02u)}
-.param period11 = {0.65u/(512e3*1.09u)}
-.param w1 = {tramp + 6u}
-.param w2 = {w1 + margin*(nper + 2.5)*period1}
-.param w3 = {w2 + margin*(nper + 2.5)*period2}
-.param w4 = {w3 + margin*(nper + 2.5)*period3}
-.param w5 = {w4 + margin*(nper + 2.5)*period4}
-.param w6 = {w5 + margin*(nper + 2.5)*period5}
-.param w7 = {w6 + margin*(nper + 2.5)*period6}
-.param w8 = {w7 + margin*(nper + 2.5)*period7}
-.param w9 = {w8 + margin*(nper + 2.5)*period8}
-.param w10 = {w9 + margin*(nper + 2.5)*period9}
-.param w11 = {w10 + margin*(nper + 2.5)*period10}
-.param tend = {w11 + margin*(nper + 2.5)*period11}
+* Each window holds one vtune level, chosen for 0.4 to 1.1 uA per side at tt in steps of 0.07 uA.
+* Its length comes from the period at that current, with margin for ss_cold, where a level runs
+* up to 1.4 times slower. Each window times its periods from the first crossing after the step,
+* since the first whole period after a step is already within 1e-4 of the settled f/I. The four
+* windows around 0.65 uA, which give mismatch_pct, time nnear periods and the others nfar. The
+* first window starts at the operating point and lets three periods pass, because the gm_stage
+* outputs drift for about 15 us after it.
+.param margin = 1.5
+.param nfar = 1
+.param nnear = 2
+.param level1 = 0.585
+.param level2 = 0.674
+.param level3 = 0.722
+.param level4 = 0.759
+.param level5 = 0.79
+.param level6 = 0.817
+.param level7 = 0.842
+.param level8 = 0.866
+.param level9 = 0.887
+.param level10 = 0.908
+.param level11 = 0.927
+.param period1 = {0.65u/(512e3*0.4u)}
+.param period2 = {0.65u/(512e3*0.47u)}
+.param period3 = {0.65u/(512e3*0.54u)}
+.param period4 = {0.65u/(512e3*0.61u)}
+.param period5 = {0.65u/(512e3*0.68u)}
+.param period6 = {0.65u/(512e3*0.75u)}
+.param period7 = {0.65u/(512e3*0.82u)}
+.param period8 = {0.65u/(512e3*0.89u)}
+.param period9 = {0.65u/(512e3*0.96u)}
+.param period10 = {0.65u/(512e3*1.03u)}
+.param period11 = {0.65u/(512e3*1.1u)}
+.param w1 = 0
+.param w2 = {w1 + margin*(3 + nfar + 1)*period1}
+.param w3 = {w2 + margin*(nfar + 1)*period2}
+.param w4 = {w3 + margin*(nnear + 1)*period3}
+.param w5 = {w4 + margin*(nnear + 1)*period4}
+.param w6 = {w5 + margin*(nnear + 1)*period5}
+.param w7 = {w6 + margin*(nnear + 1)*period6}
+.param w8 = {w7 + margin*(nfar + 1)*period7}
+.param w9 = {w8 + margin*(nfar + 1)*period8}
+.param w10 = {w9 + margin*(nfar + 1)*period9}
+.param w11 = {w10 + margin*(nfar + 1)*period10}
+.param tend = {w11 + margin*(nfar + 1)*period11}
 .csparam w1 = {w1}
-.csparam period1 = {period1}
 .csparam w2 = {w2}
-.csparam period2 = {period2}
 .csparam w3 = {w3}
-.csparam period3 = {period3}
 .csparam w4 = {w4}
-.csparam period4 = {period4}
 .csparam w5 = {w5}
-.csparam period5 = {period5}
 .csparam w6 = {w6}
-.csparam period6 = {period6}
 .csparam w7 = {w7}
-.csparam period7 = {period7}
 .csparam w8 = {w8}
-.csparam period8 = {period8}
 .csparam w9 = {w9}
-.csparam period9 = {period9}
 .csparam w10 = {w10}
-.csparam period10 = {period10}
 .csparam w11 = {w11}
+.csparam period1 = {period1}
+.csparam period2 = {period2}
+.csparam period3 = {period3}
+.csparam period4 = {period4}
+.csparam period5 = {period5}
+.csparam period6 = {period6}
+.csparam period7 = {period7}
+.csparam period8 = {period8}
+.csparam period9 = {period9}
+.csparam period10 = {period10}
 .csparam period11 = {period11}
+.csparam level1 = {level1}
+.csparam level2 = {level2}
+.csparam level3 = {level3}
+.csparam level4 = {level4}
+.csparam level5 = {level5}
+.csparam level6 = {level6}
+.csparam level7 = {level7}
+.csparam level8 = {level8}
+.csparam level9 = {level9}
+.csparam level10 = {level10}
+.csparam level11 = {level11}
 .csparam tend = {tend}
-.csparam nper = {nper}
+.csparam nfar = {nfar}
+.csparam nnear = {nnear}
+.csparam margin = {margin}
 .csparam supply = {vdd}
 
-* supplies from a ramp, no operating point
-vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+* supplies at their final values and a transient from the operating point
+* From a supply ramp with uic, vbn took more than 8 us to charge its decoupling from 500 nA, and
+* the comparators, with no sink current, retriggered every 20 ns until it did. That start cost more
+* CPU than the whole sweep, and the first windows still ran on an unsettled bias.
+vsupply vdd 0 {vdd}
 ranalog vdd vdda 10
 rlogic vdd vddd 10
 vsense vdda vddapair 0
 
 * bias block fed 500 nA
-ibias vdd ibias pwl(0 0 {tramp} 500n)
+ibias vdd ibias 500n
 xbias ibias vbp vbn vcas vcm vdda 0 bias
 
 * gm_stage with a shorted input through the source network and the chopper held
 vinput sourcep sourcen 0
 rsourcep sourcep inp 10k
 rsourcen sourcen inn 10k
-vchop chop 0 pwl(0 0 {tramp} {vdd})
+vchop chop 0 {vdd}
 vchopb chopb 0 0
 xgm inp inn vcm chop chopb vbp vbn vcas vtune sump sumn outp outn vdda 0 gm_stage
 
 * lock current from vtune, stepped at the window starts with 5 ns edges
-vtune vtune 0 pwl(0 0.5
-+ {w2} 0.5 {w2+5n} 0.7 {w3} 0.7 {w3+5n} 0.75 {w4} 0.75 {w4+5n} 0.8
-+ {w5} 0.8 {w5+5n} 0.85 {w6} 0.85 {w6+5n} 0.9 {w7} 0.9 {w7+5n} 0.95
-+ {w8} 0.95 {w8+5n} 1.0 {w9} 1.0 {w9+5n} 1.05 {w10} 1.05 {w10+5n} 1.1
-+ {w11} 1.1 {w11+5n} 1.15)
+vtune vtune 0 pwl(0 {level1}
++ {w2} {level1} {w2+5n} {level2} {w3} {level2} {w3+5n} {level3} {w4} {level3} {w4+5n} {level4}
++ {w5} {level4} {w5+5n} {level5} {w6} {level5} {w6+5n} {level6} {w7} {level6} {w7+5n} {level7}
++ {w8} {level7} {w8+5n} {level8} {w9} {level8} {w9+5n} {level9} {w10} {level9} {w10+5n} {level10}
++ {w11} {level10} {w11+5n} {level11})
 
 * ammeters between the gm_stage outputs and the timing nodes
 vammeterp outp ctrlp 0
@@ -90,9 +122,9 @@ xtogglep pulsep togglenp 0 0 vddd vddd togglep togglenp sky130_fd_sc_hd__dfxbp_1
 xtogglen pulsen togglenn 0 0 vddd vddd togglen togglenn sky130_fd_sc_hd__dfxbp_1
 
 .control
-option method=gear reltol=1e-5 chgtol=1e-16
+option method=gear reltol=1e-4 chgtol=1e-16
 save v(ctrlp) v(ctrln) i(vammeterp) i(vammetern)
-tran 20n $&tend 0 20n uic
+tran 20n $&tend 0 20n
 
 let starts = vector(11)
 let periods = vector(11)
@@ -118,28 +150,36 @@ let periods[7] = period8
 let periods[8] = period9
 let periods[9] = period10
 let periods[10] = period11
+let settles = vector(11)*0
+let settles[0] = 3
+let counts = vector(11)*0 + nfar
+let counts[2] = nnear
+let counts[3] = nnear
+let counts[4] = nnear
+let counts[5] = nnear
 let frequencyp = vector(11)
 let frequencyn = vector(11)
 let currentp = vector(11)
 let currentn = vector(11)
-let last = nper + 1
 
-* frequency and current of each window over nper periods
+* frequency and current of each window over its counted periods
 * Periods are timed where the ramp crosses 0.45 V below the supply, since a linear ramp
 * interpolates exactly across the coarse step while the sub-ns pulse edges do not.
 * The ammeters are averaged over the same whole periods.
 let midramp = supply - 0.45
 let index = 0
 while index < 11
-  let settled = starts[index] + 1.5*periods[index]
+  let settled = starts[index] + settles[index]*periods[index]
+  let count = counts[index]
+  let last = count + 1
   meas tran firstp when v(ctrlp)=$&midramp fall=1 td=$&settled
   meas tran lastp when v(ctrlp)=$&midramp fall=$&last td=$&settled
   meas tran firstn when v(ctrln)=$&midramp fall=1 td=$&settled
   meas tran lastn when v(ctrln)=$&midramp fall=$&last td=$&settled
   meas tran meanp avg i(vammeterp) from=$&firstp to=$&lastp
   meas tran meann avg i(vammetern) from=$&firstn to=$&lastn
-  let frequencyp[index] = nper/(lastp - firstp)
-  let frequencyn[index] = nper/(lastn - firstn)
+  let frequencyp[index] = count/(lastp - firstp)
+  let frequencyn[index] = count/(lastn - firstn)
   let currentp[index] = -meanp
   let currentn[index] = -meann
   let index = index + 1
@@ -155,14 +195,41 @@ while index < 11
   let index = index + 1
 end
 
-* edges, dead time and supply current from a second run near 0.65 uA with a fine step
-* The long run's 20 ns step blurs the 10 % point of the pulse's rising edge.
+* edges, dead time and supply current from a second run at 0.65 uA with a 0.5 ns step
+* The long run's 20 ns step blurs the pulse edges. A 0.1 ns step gave the same edges and dead
+* time to 0.3 % at ss_cold for four times the CPU. vtune for 0.65 uA on P is interpolated
+* between the two levels around it.
+let levels = vector(11)
+let levels[0] = level1
+let levels[1] = level2
+let levels[2] = level3
+let levels[3] = level4
+let levels[4] = level5
+let levels[5] = level6
+let levels[6] = level7
+let levels[7] = level8
+let levels[8] = level9
+let levels[9] = level10
+let levels[10] = level11
+let target = 0.65e-6
+let index = 1
+while index < 10
+  if currentp[index] >= target
+    break
+  end
+  let index = index + 1
+end
+let below = currentp[index - 1]
+let above = currentp[index]
+let hold = levels[index - 1] + (target - below)/(above - below)*(levels[index] - levels[index - 1])
+set hold = "$&hold"
 destroy all
-alter @vtune[pwl] = [ 0 0.85 1 0.85 ]
-let finestop = w1 + 4*period1
-save v(pulsep) v(pulsen) v(xpair.xp.trip) v(xpair.xp.resetb) i(vsense)
-tran 0.5n $&finestop 0 0.5n uic
-let settled = w1
+alter @vtune[pwl] = [ 0 $hold 1 $hold ]
+let fineperiod = 1/512e3
+let settled = fineperiod
+let finestop = margin*3*fineperiod
+save v(pulsep) v(pulsen) v(xpair.xp.trip) v(xpair.xp.resetb) i(vsense) i(vammeterp)
+tran 0.5n $&finestop 0 0.5n
 let half = supply/2
 let low = 0.1*supply
 let high = 0.9*supply
@@ -171,8 +238,10 @@ meas tran tripped when v(xpair.xp.trip)=$&half rise=1 td=$&settled
 meas tran released when v(xpair.xp.resetb)=$&off rise=1 td=$&tripped
 meas tran nexttrip when v(xpair.xp.trip)=$&half rise=2 td=$&settled
 meas tran supplycurrent avg i(vsense) from=$&tripped to=$&nexttrip
+meas tran finecurrent avg i(vammeterp) from=$&tripped to=$&nexttrip
 let dead_ns = (released - tripped)*1e9
 let supply_ua = supplycurrent*1e6
+let fine_current_ua = -finecurrent*1e6
 meas tran risep trig v(pulsep) val=$&low rise=1 td=$&settled targ v(pulsep) val=$&high rise=1 td=$&settled
 meas tran fallp trig v(pulsep) val=$&high fall=1 td=$&settled targ v(pulsep) val=$&low fall=1 td=$&settled
 meas tran risen trig v(pulsen) val=$&low rise=1 td=$&settled targ v(pulsen) val=$&high rise=1 td=$&settled
@@ -189,6 +258,7 @@ if falln > pulse_transition_ns
 end
 let pulse_transition_ns = pulse_transition_ns*1e9
 
-print dead_ns pulse_transition_ns supply_ua
+print dead_ns pulse_transition_ns supply_ua fine_current_ua
+rusage cputime
 .endc
 .end

@@ -15,12 +15,17 @@ POINTS = 11
 
 
 def at_current(current, frequency, target, name):
-    """Frequency at one control current, interpolated along the sweep."""
+    """Frequency at one control current, from a cubic through the four nearest points.
+
+    A straight chord between two points would be off by up to a quarter of the curve's bend
+    over one step, about 0.015 % of f0, and differently for P and N when their currents differ."""
     if np.any(np.diff(current) <= 0):
         raise SystemExit(f"{name}: the control currents do not rise along the sweep: {current}")
     if not current[0] <= target <= current[-1]:
         raise SystemExit(f"{name}: {target:.3g} A lies outside the swept {current[0]:.3g} to {current[-1]:.3g} A")
-    return float(np.interp(target, current, frequency))
+    nearest = np.sort(np.argsort(np.abs(current - target))[:4])
+    offset = (current[nearest] - target) / np.ptp(current[nearest])
+    return float(np.polyfit(offset, frequency[nearest], 3)[-1])
 
 
 def figures(table):

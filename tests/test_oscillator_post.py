@@ -75,3 +75,16 @@ def test_garbled_table_fails(tmp_path):
 
 def test_missing_table_fails(tmp_path):
     assert run(tmp_path)[0].returncode != 0
+
+
+def test_bent_line_read_at_equal_current(tmp_path):
+    # a cubic bend that a chord between neighbours would misread by about 0.02 %
+    def frequency(current):
+        x = (current - 0.7e-6) / 0.4e-6
+        return 7.9e11 * current + 2e4 * x**2 - 5e3 * x**3
+    shifted = 1.04 * CURRENT
+    write(tmp_path, CURRENT, frequency(CURRENT), shifted, frequency(shifted))
+    done, figures = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert abs(figures["mismatch_pct"]) < 1e-5
+    assert abs(figures["f0_ratio"] - frequency(0.65e-6) / 512e3) < 1e-4
