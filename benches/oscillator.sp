@@ -87,7 +87,7 @@ oscillator: pair driven by gm_stage at 11 lock currents, toggle flop loads
 * supplies at their final values and a transient from the operating point
 * From a supply ramp with uic, vbn took more than 8 us to charge its decoupling from 500 nA, and
 * the comparators, with no sink current, retriggered every 20 ns until it did. That start cost more
-* CPU than the whole sweep, and the first windows still ran on an unsettled bias.
+* CPU than the whole sweep, and the first windows still ran on a bias far from its own.
 vsupply vdd 0 {vdd}
 ranalog vdd vdda 10
 rlogic vdd vddd 10
@@ -115,6 +115,9 @@ vtune vtune 0 pwl(0 {level1}
 * ammeters between the gm_stage outputs and the timing nodes
 vammeterp outp ctrlp 0
 vammetern outn ctrln 0
+* Both ramps start at the supply. A free operating point can sit on the comparator's
+* balance point, which held the oscillators still for 23 us at ff_hot.
+.ic v(ctrlp)={vdd} v(ctrln)={vdd}
 xpair ctrlp ctrln pulsep pulsen vbn vddapair 0 oscillator_pair
 
 * toggle flops on vddd, as in the retimer
@@ -157,6 +160,19 @@ let counts[2] = nnear
 let counts[3] = nnear
 let counts[4] = nnear
 let counts[5] = nnear
+let ends = vector(11)
+let ends[0] = w2
+let ends[1] = w3
+let ends[2] = w4
+let ends[3] = w5
+let ends[4] = w6
+let ends[5] = w7
+let ends[6] = w8
+let ends[7] = w9
+let ends[8] = w10
+let ends[9] = w11
+let ends[10] = tend
+let spares = vector(11)
 let frequencyp = vector(11)
 let frequencyn = vector(11)
 let currentp = vector(11)
@@ -165,7 +181,8 @@ let currentn = vector(11)
 * frequency and current of each window over its counted periods
 * Periods are timed where the ramp crosses 0.45 V below the supply, since a linear ramp
 * interpolates exactly across the coarse step while the sub-ns pulse edges do not.
-* The ammeters are averaged over the same whole periods.
+* The ammeters are averaged over the same whole periods. A crossing past the window's end
+* leaves a negative spare time, which the post script refuses.
 let midramp = supply - 0.45
 let index = 0
 while index < 11
@@ -182,16 +199,21 @@ while index < 11
   let frequencyn[index] = count/(lastn - firstn)
   let currentp[index] = -meanp
   let currentn[index] = -meann
+  let spares[index] = ends[index] - lastp
+  if lastn > lastp
+    let spares[index] = ends[index] - lastn
+  end
   let index = index + 1
 end
-echo "currentp_a frequencyp_hz currentn_a frequencyn_hz" > frequencies.txt
+echo "currentp_a frequencyp_hz currentn_a frequencyn_hz spare_s" > frequencies.txt
 let index = 0
 while index < 11
   let ip = currentp[index]
   let fp = frequencyp[index]
   let in = currentn[index]
   let fn = frequencyn[index]
-  echo "$&ip $&fp $&in $&fn" >> frequencies.txt
+  let spare = spares[index]
+  echo "$&ip $&fp $&in $&fn $&spare" >> frequencies.txt
   let index = index + 1
 end
 

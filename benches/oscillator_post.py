@@ -30,12 +30,16 @@ def at_current(current, frequency, target, name):
 
 def figures(table):
     data = np.loadtxt(table, skiprows=1, ndmin=2)
-    if data.shape != (POINTS, 4):
-        raise SystemExit(f"{table}: expected {POINTS} rows of current and frequency for P and N, got {data.shape}")
-    if not np.all(np.isfinite(data)) or np.any(data <= 0):
+    if data.shape != (POINTS, 5):
+        raise SystemExit(f"{table}: expected {POINTS} rows of current and frequency for P and N and spare time, "
+                         f"got {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(data[:, :4] <= 0):
         raise SystemExit(f"{table}: every current and frequency must be positive and finite")
+    overrun = np.flatnonzero(data[:, 4] <= 0)
+    if overrun.size:
+        raise SystemExit(f"{table}: windows {(overrun + 1).tolist()} were timed past their ends")
 
-    currentp, frequencyp, currentn, frequencyn = data.T
+    currentp, frequencyp, currentn, frequencyn, _ = data.T
     nonlinearity = max(nonlinearity_pct(currentp, frequencyp), nonlinearity_pct(currentn, frequencyn))
 
     # both oscillators at the same current, so that the gm_stage mirrors' mismatch drops out

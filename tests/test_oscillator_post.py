@@ -18,9 +18,10 @@ def run(folder):
     return done, figures
 
 
-def write(folder, currentp, frequencyp, currentn, frequencyn):
-    rows = zip(currentp, frequencyp, currentn, frequencyn)
-    lines = ["currentp_a frequencyp_hz currentn_a frequencyn_hz"]
+def write(folder, currentp, frequencyp, currentn, frequencyn, spare=None):
+    spare = np.full(len(currentp), 1e-6) if spare is None else spare
+    rows = zip(currentp, frequencyp, currentn, frequencyn, spare)
+    lines = ["currentp_a frequencyp_hz currentn_a frequencyn_hz spare_s"]
     lines += [" ".join(f"{value:.9g}" for value in row) for row in rows]
     (folder / "frequencies.txt").write_text("\n".join(lines) + "\n")
 
@@ -69,7 +70,7 @@ def test_lock_current_outside_the_sweep_fails(tmp_path):
 
 
 def test_garbled_table_fails(tmp_path):
-    (tmp_path / "frequencies.txt").write_text("currentp_a frequencyp_hz currentn_a frequencyn_hz\n1 2 x 4\n")
+    (tmp_path / "frequencies.txt").write_text("currentp_a frequencyp_hz currentn_a frequencyn_hz spare_s\n1 2 x 4 5\n")
     assert run(tmp_path)[0].returncode != 0
 
 
@@ -88,3 +89,12 @@ def test_bent_line_read_at_equal_current(tmp_path):
     assert done.returncode == 0, done.stderr
     assert abs(figures["mismatch_pct"]) < 1e-5
     assert abs(figures["f0_ratio"] - frequency(0.65e-6) / 512e3) < 1e-4
+
+
+def test_window_timed_past_its_end_fails(tmp_path):
+    spare = np.full(11, 1e-6)
+    spare[1] = -2e-7
+    write(tmp_path, CURRENT, 7.9e11 * CURRENT, CURRENT, 7.9e11 * CURRENT, spare)
+    done = run(tmp_path)[0]
+    assert done.returncode != 0
+    assert "[2]" in done.stderr
