@@ -87,7 +87,7 @@ oscillator: pair driven by gm_stage at 11 lock currents, toggle flop loads
 * supplies at their final values and a transient from the operating point
 * From a supply ramp with uic, vbn took more than 8 us to charge its decoupling from 500 nA, and
 * the comparators, with no sink current, retriggered every 20 ns until it did. That start cost more
-* CPU than the whole sweep, and the first windows still ran on a bias far from its own.
+* CPU than the whole sweep, and the first windows still ran on a bias far from its operating point.
 vsupply vdd 0 {vdd}
 ranalog vdd vdda 10
 rlogic vdd vddd 10
@@ -115,8 +115,10 @@ vtune vtune 0 pwl(0 {level1}
 * ammeters between the gm_stage outputs and the timing nodes
 vammeterp outp ctrlp 0
 vammetern outn ctrln 0
-* Both ramps start at the supply. A free operating point can sit on the comparator's
-* balance point, which held the oscillators still for 23 us at ff_hot.
+
+* pair, both ramps from the supply
+* A free operating point can sit on the comparator's balance point, which held both
+* oscillators still for 23 us at ff_hot.
 .ic v(ctrlp)={vdd} v(ctrln)={vdd}
 xpair ctrlp ctrln pulsep pulsen vbn vddapair 0 oscillator_pair
 

@@ -74,29 +74,100 @@ that kick pulled the other oscillator, and ten samples with a shared vbn gave si
 with the two oscillators pushed apart to about +-0.3 %. With ideal buffers on vbn the same
 samples gave 0.09 %. Each oscillator therefore carries 3.3 pF of NMOS gate on vbn.
 
-The simulator's own error is of the same order. With reltol = 1e-4, ten samples whose devices
-all had their mismatch scaled down by 10 still gave sigma = 0.085 %, and with reltol = 1e-5 and
-chgtol = 1e-16 they gave 0.009 %. The bench uses the tighter settings.
+The simulator adds an error of its own. An earlier short deck with ideal 0.65 uA control
+currents gave sigma = 0.085 % at reltol = 1e-4 over ten samples whose mismatch was scaled down
+by 10, and 0.009 % at reltol = 1e-5 with chgtol = 1e-16. On the testbench below, which starts
+from its operating point, reltol no longer sets the floor. We measured the floor with nominal
+devices at tt and 3 mV across the input, so that P and N run about 2.5 % apart in current and
+drift in phase, while their true mismatch is zero. Besides ``mismatch_pct`` itself, P's and N's
+curves were read at the same current at each of the nine inner levels, which gives nine more
+draws of the floor per run.
+
+.. list-table:: Floor of the testbench, nominal devices, tt, 3 mV input
+   :header-rows: 1
+
+   * - Solver settings (gear)
+     - Schedule
+     - CPU (s)
+     - mismatch_pct (%)
+     - rms over nine levels (%)
+   * - reltol 1e-5, chgtol 1e-16
+     - A
+     - 621
+     - 0.0068
+     - 0.022
+   * - reltol 3e-5, chgtol 1e-16
+     - A
+     - 447
+     - 0.015
+     - 0.024
+   * - reltol 1e-4, chgtol 1e-16
+     - A
+     - 305
+     - -0.030
+     - 0.017
+   * - reltol 1e-4, chgtol 1e-16
+     - B
+     - 268
+     - 0.0057
+     - 0.031
+   FLOOR_FINAL_ROW
+
+Schedule A stepped vtune from 0.50 to 1.15 V (0.37 to 2.05 uA at tt) and timed two periods a
+window, three near 0.65 uA. Schedule B had the present levels' first draft and a 0.1 ns fine
+run. Both are slower than the testbench as it stands. The floor stays near 0.02 % rms whatever
+the tolerance, so it comes from the circuit or the short windows rather than from reltol, and a
+likely cause is the kick that each trip puts on the shared vbn while the other oscillator is on
+its ramp. It is a quarter of the 0.08 % target and adds about 3 % to a sigma of 0.1 % in
+quadrature, so the testbench uses reltol = 1e-4 and chgtol = 1e-16, the cheapest setting tried.
 
 Testbench
 ---------
 
 ``benches/oscillator.sp`` drives the pair through gm_stage's own outputs, with the bias block
-fed 500 nA, the input shorted through 10 kohm per side and the chopper held (chop high). The
-bench steps vtune through 11 levels from 0.50 to 1.15 V, which sweeps the current per side from
-about 0.3 to 1.1 uA at tt. A 0 V ammeter sits between each gm_stage output and its ``ctrl`` pin,
-and its current is averaged over the counted periods, so every point has its own measured
-current. Each ``pulse`` clocks a sky130_fd_sc_hd__dfxbp_1 with D tied to Q_N on its own vddd, as
-in the retimer. vdda and vddd come from {vdd} through 10 ohm each, and the run starts from a
-supply ramp with ``uic``.
+fed 500 nA, the input shorted through 10 kohm per side and the chopper held (chop high). A 0 V
+ammeter sits between each gm_stage output and its ``ctrl`` pin, and its current is averaged over
+the timed periods, so every point has its own measured current. Each ``pulse`` clocks a
+sky130_fd_sc_hd__dfxbp_1 with D tied to Q_N on its own vddd, as in the retimer. vdda and vddd
+come from {vdd} through 10 ohm each.
 
-Each window settles for 1.5 periods and then times five periods where ``ctrl`` falls through
+The supplies sit at their final values, and the transient starts from the operating point with
+both ``ctrl`` nodes set to the supply (``.ic``), so both ramps start together from a clean reset
+state. The earlier start from a supply ramp with ``uic`` left vbn at 0.63 V and vcas at 0.12 V
+7 us into the run, against 0.93 V and 1.04 V in the operating point, and until vbn came up the
+comparators, with no sink current, retriggered every 20 ns. That start cost more CPU than the
+sweep, and the starved cascodes limited the sweep to 0.31 to 1.10 uA at tt where the settled
+bias gives 0.37 to 2.05 uA for the same vtune levels. A free operating point without ``.ic``
+can sit on the comparator's balance point, and at ff_hot it held both oscillators still for
+23 us.
+
+vtune steps through 11 levels from 0.585 to 0.927 V with 5 ns edges, chosen for 0.40 to 1.10 uA
+per side at tt in steps of 0.07 uA. Below about 0.37 uA at tt (0.34 uA at ss_cold, 0.46 uA at
+ff_hot) the lock sinks are off and the current is the mirror's alone, because the testbench has
+no DAC on the sum nodes. Each window's length comes from the period at its tt current times a
+margin of 1.5, because a level runs up to 1.4 times slower at ss_cold. The first window lets
+three periods pass, since the gm_stage outputs drift for about 15 us after the operating point.
+In the other windows the first whole period after a step is already within 1e-4 of its settled
+f/I, so timing starts at the first crossing after the step. The four windows around 0.65 uA
+time two periods each and the other seven one, since one period is resolved to about 3e-5 and
+``nonlinearity_pct`` needs far less. Periods are timed where ``ctrl`` falls through
 vdda - 0.45 V. The ramp is linear there, so interpolation across the 20 ns maximum step is exact.
+The deck also writes each window's spare time after its last crossing, and a window timed past
+its end fails the run.
+
 ``benches/oscillator_post.py`` reads ``frequencies.txt`` (current and frequency of P and N at
-each level) and prints the worse of the two ``nonlinearity_pct``, ``f0_ratio`` and
-``mismatch_pct``. For the last two it interpolates each oscillator's f(I) to 0.65 uA, so the
-gm_stage mirrors' own mismatch does not count. A second, short run near 0.65 uA with a 0.5 ns
-step gives the pulse edges, the dead time and the pair's supply current.
+each level, and the spare time) and prints the worse of the two ``nonlinearity_pct``,
+``f0_ratio`` and ``mismatch_pct``. For the last two it reads each oscillator's f(I) at 0.65 uA
+from a cubic through the four nearest levels, so the gm_stage mirrors' own mismatch does not
+count. A straight chord between two levels would be off by up to about 0.015 % of f0, and
+differently for P and N when their currents differ.
+
+A second, short run gives the pulse edges, the dead time and the pair's supply current at
+0.65 uA. Its vtune is interpolated between the two levels whose P currents enclose 0.65 uA,
+and the run prints the current that it got (``fine_current_ua``). It lasts three periods at fs
+times the same margin, and its maximum step is 0.5 ns. At ss_cold and about 0.53 uA, a 0.1 ns
+step gave a pulse transition of 0.0620 ns and a dead time of 19.63 ns, the same as 0.5 ns to
+0.3 %, for four times the CPU.
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -104,17 +175,19 @@ step gives the pulse edges, the dead time and the pair's supply current.
    * - Figure
      - Meaning
    * - nonlinearity_pct
-     - worst of P and N over about 0.3 to 1.1 uA (specification limit 2 %)
+     - worst of P and N over the swept currents (specification limit 2 %)
    * - f0_ratio
      - mean of P and N at 0.65 uA, over fs = 512 kHz
    * - mismatch_pct
      - 100 (fP - fN)/f0, both at 0.65 uA (project row: 3 sigma over ten samples at most 0.25 %)
    * - pulse_transition_ns
-     - worst 10-90 % edge of either ``pulse`` at its flop's clock pin
+     - worst 10-90 % edge of either ``pulse`` at its flop's clock pin, 0.5 ns maximum step
    * - dead_ns
      - trip node crossing vdda/2 to ``resetb`` rising through 0.8 vdda, oscillator P
    * - supply_ua
-     - average vdda current of the pair near 0.65 uA each, including both control currents
+     - average vdda current of the pair at 0.65 uA each, including both control currents
+   * - fine_current_ua
+     - P's control current in the short run
 
 Results
 -------
@@ -122,7 +195,9 @@ Results
 Schematic, nominal devices, from ``signoff sim signoff/frontend.toml oscillator --corner CORNER
 --samples 0 -j 1`` at each corner (the corners include the MIM cap's high and low corners at
 ss_cold and ff_hot). f0/fs is taken at 0.65 uA per side, so at ss_cold and ff_hot it shows how far
-the lock must move the current.
+the lock must move the current. CPU is for the whole run on one thread, with about 12 s of model
+loading and the post script. With nominal devices P and N run in phase and ``mismatch_pct`` reads
+zero.
 
 .. list-table::
    :header-rows: 1
@@ -133,43 +208,43 @@ the lock must move the current.
      - Nonlinearity (%)
      - Dead time (ns)
      - Pulse edge (ns)
+     - Supply (uA)
      - CPU (s)
    * - tt
-     - 0.31 to 1.10
-     - 1.016
-     - 0.74
+     - 0.395 to 1.099
+     - 1.0127
+     - 0.60
      - 12.3
-     - not measured
-     - 685
+     - 0.050
+     - 1.59
+     - 91
    * - ss_cold
-     - 0.27 to 1.00
-     - 0.871
-     - 0.59
-     - not measured
-     - not measured
-     - 479
+     - 0.345 to 0.932
+     - 0.8678
+     - 0.51
+     - 19.6
+     - 0.062
+     - 1.51
+     - 66
    * - ff_hot
-     - 0.34 to 1.17
-     - 1.225
-     - 0.95
+     - 0.457 to 1.259
+     - 1.2206
+     - 0.83
      - 9.0
-     - 0.05
-     - 878
+     - 0.048
+     - 1.81
+     - 121
 
-At tt the frequency against current is 252, 433, 565, 691 and 854 kHz at 0.31, 0.54, 0.71, 0.88
-and 1.10 uA. In these runs the fine second run kept vtune at its first level, so at tt and
-ss_cold the second trip fell past its end and the edge measures failed. The bench now sets two
-points in the altered PWL and runs four of the slowest periods, which has not been run yet.
+The pulse edge is far under the kit DFF's 1.5 ns clock limit at ss_cold. At tt the frequency
+against current is 321, 434, 542, 646, 750 and 854 kHz at 0.395, 0.539, 0.680, 0.819, 0.959 and
+1.099 uA.
 
-The mismatch figures above come from a shorter deck with ideal 0.65 uA control currents, not from
-this bench. Ten samples of this bench at tt have not been run, so ``oscillator_mismatch`` is not
-measured yet. The estimate for the present circuit is sigma(fP - fN)/f0 of about 0.1 %, so
-3 sigma would be about 0.3 % against the row's 0.25 %.
+SAMPLES_SECTION
 
 Limits of this cut
 ------------------
 
-One corner of this bench takes 8 to 15 CPU-minutes with reltol = 1e-5, which is too long for three
-corners and ten samples in CI. The lowest ``ctrl`` level is about vdda - 0.98 V at ss_cold (0.64 V),
-and the gm_stage cascodes must stay saturated down to it. The core has not been drawn, so every
+The lowest ``ctrl`` level is about vdda - 0.98 V at ss_cold (0.64 V), and the gm_stage cascodes
+must stay saturated down to it. The testbench cannot reach the loop's lowest currents (about
+0.3 uA at tt) because it has no DAC on the sum nodes. The core has not been drawn, so every
 figure here is from the schematic.
