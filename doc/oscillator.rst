@@ -80,8 +80,11 @@ by 10, and 0.009 % at reltol = 1e-5 with chgtol = 1e-16. On the testbench below,
 from its operating point, reltol no longer sets the floor. We measured the floor with nominal
 devices at tt and 3 mV across the input, so that P and N run about 2.5 % apart in current and
 drift in phase, while their true mismatch is zero. Besides ``mismatch_pct`` itself, P's and N's
-curves were read at the same current at each of the nine inner levels, which gives nine more
-draws of the floor per run.
+curves were read at the same current at the third to the tenth level, which gives eight more
+draws of the floor per run. The lowest levels are left out because the first window is timed
+about 10 us after the operating point, while the gm_stage outputs still drift, and there P and N
+differed by up to 0.15 %. That touches ``nonlinearity_pct`` by well under 0.1 % and
+``mismatch_pct`` not at all.
 
 .. list-table:: Floor of the testbench, nominal devices, tt, 3 mV input
    :header-rows: 1
@@ -90,7 +93,7 @@ draws of the floor per run.
      - Schedule
      - CPU (s)
      - mismatch_pct (%)
-     - rms over nine levels (%)
+     - rms over eight levels (%)
    * - reltol 1e-5, chgtol 1e-16
      - A
      - 621
@@ -100,26 +103,32 @@ draws of the floor per run.
      - A
      - 447
      - 0.015
-     - 0.024
+     - 0.025
    * - reltol 1e-4, chgtol 1e-16
      - A
      - 305
      - -0.030
-     - 0.017
+     - 0.018
    * - reltol 1e-4, chgtol 1e-16
      - B
      - 268
      - 0.0057
-     - 0.031
-   FLOOR_FINAL_ROW
+     - 0.021
+   * - reltol 1e-4, chgtol 1e-16
+     - final
+     - 164
+     - -0.0082
+     - 0.018
 
 Schedule A stepped vtune from 0.50 to 1.15 V (0.37 to 2.05 uA at tt) and timed two periods a
-window, three near 0.65 uA. Schedule B had the present levels' first draft and a 0.1 ns fine
-run. Both are slower than the testbench as it stands. The floor stays near 0.02 % rms whatever
-the tolerance, so it comes from the circuit or the short windows rather than from reltol, and a
-likely cause is the kick that each trip puts on the shared vbn while the other oscillator is on
-its ramp. It is a quarter of the 0.08 % target and adds about 3 % to a sigma of 0.1 % in
-quadrature, so the testbench uses reltol = 1e-4 and chgtol = 1e-16, the cheapest setting tried.
+window, three near 0.65 uA. Schedule B had a first draft of the present levels, one period of
+settling near 0.65 uA and a 0.1 ns fine run. Neither had the ``.ic`` start. The last row is the
+testbench as it stands, run through ``signoff sim`` from a scratch copy of the deck with the
+input source set to 3 mV. The floor stays near 0.02 % rms whatever the tolerance, so it comes
+from the circuit or the short windows rather than from reltol. A likely cause is the kick that
+each trip puts on the shared vbn while the other oscillator is on its ramp. The floor is a
+quarter of the 0.08 % target and adds about 2 % to a sigma of 0.1 % in quadrature, so the
+testbench uses reltol = 1e-4 and chgtol = 1e-16, the cheapest setting tried.
 
 Testbench
 ---------
@@ -142,9 +151,9 @@ can sit on the comparator's balance point, and at ff_hot it held both oscillator
 23 us.
 
 vtune steps through 11 levels from 0.585 to 0.927 V with 5 ns edges, chosen for 0.40 to 1.10 uA
-per side at tt in steps of 0.07 uA. Below about 0.37 uA at tt (0.34 uA at ss_cold, 0.46 uA at
-ff_hot) the lock sinks are off and the current is the mirror's alone, because the testbench has
-no DAC on the sum nodes. Each window's length comes from the period at its tt current times a
+per side at tt in steps of 0.07 uA. The lowest level gives 0.395 uA at tt, 0.345 uA at ss_cold
+and 0.457 uA at ff_hot. With no DAC on the sum nodes the mirror alone carries about 0.37 uA at
+tt, so the testbench cannot go lower. Each window's length comes from the period at its tt current times a
 margin of 1.5, because a level runs up to 1.4 times slower at ss_cold. The first window lets
 three periods pass, since the gm_stage outputs drift for about 15 us after the operating point.
 In the other windows the first whole period after a step is already within 1e-4 of its settled
@@ -195,8 +204,8 @@ Results
 Schematic, nominal devices, from ``signoff sim signoff/frontend.toml oscillator --corner CORNER
 --samples 0 -j 1`` at each corner (the corners include the MIM cap's high and low corners at
 ss_cold and ff_hot). f0/fs is taken at 0.65 uA per side, so at ss_cold and ff_hot it shows how far
-the lock must move the current. CPU is for the whole run on one thread, with about 12 s of model
-loading and the post script. With nominal devices P and N run in phase and ``mismatch_pct`` reads
+the lock must move the current. CPU is the user time of the whole command on one thread, with
+about 12 s of model loading and the post script. With nominal devices P and N run in phase and ``mismatch_pct`` reads
 zero.
 
 .. list-table::
@@ -217,7 +226,7 @@ zero.
      - 12.3
      - 0.050
      - 1.59
-     - 91
+     - 90
    * - ss_cold
      - 0.345 to 0.932
      - 0.8678
@@ -225,7 +234,7 @@ zero.
      - 19.6
      - 0.062
      - 1.51
-     - 66
+     - 65
    * - ff_hot
      - 0.457 to 1.259
      - 1.2206
@@ -233,13 +242,48 @@ zero.
      - 9.0
      - 0.048
      - 1.81
-     - 121
+     - 120
 
 The pulse edge is far under the kit DFF's 1.5 ns clock limit at ss_cold. At tt the frequency
-against current is 321, 434, 542, 646, 750 and 854 kHz at 0.395, 0.539, 0.680, 0.819, 0.959 and
+against current is 321, 433, 542, 646, 751 and 854 kHz at 0.395, 0.539, 0.680, 0.819, 0.959 and
 1.099 uA.
 
-SAMPLES_SECTION
+Ten fixed-seed mismatch samples at tt, from ``signoff sim signoff/frontend.toml oscillator
+--corner tt --samples 10 -j 3``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - mismatch_pct (%)
+     - 0.028
+     - -0.090
+     - -0.078
+     - 0.035
+     - -0.010
+     - -0.114
+     - -0.008
+     - 0.089
+     - 0.060
+     - 0.041
+
+The mean is -0.005 % and sigma 0.069 %, so 3 sigma about the mean spans -0.210 to 0.201 %, and
+``oscillator_mismatch`` is met (at most 0.25 %). Sigma is under the 0.08 % target, and it still
+holds the floor of about 0.02 % measured above. Over the same samples the nonlinearity was 0.63
+to 0.66 %, f0/fs 1.0128 to 1.0142, the dead time 12.25 to 12.48 ns and the pulse edge 0.049 to
+0.052 ns. One sample took 133 to 162 s of CPU (ngspice alone, about 145 s typical), and the
+eleven runs at three at a time took 9.9 minutes of wall time on a machine shared with three
+other simulations.
 
 Limits of this cut
 ------------------
