@@ -17,8 +17,8 @@ POINTS = 11
 def at_current(current, frequency, target, name):
     """Frequency at one control current, from a cubic through the four nearest points.
 
-    A straight chord between two points would be off by up to a quarter of the curve's bend
-    over one step, about 0.015 % of f0, and differently for P and N when their currents differ."""
+    A straight chord between two levels reads up to about 0.015 % of f0 off, and differently for
+    P and N when their currents differ."""
     if np.any(np.diff(current) <= 0):
         raise SystemExit(f"{name}: the control currents do not rise along the sweep: {current}")
     if not current[0] <= target <= current[-1]:
