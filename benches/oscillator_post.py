@@ -15,22 +15,31 @@ POINTS = 11
 
 
 def at_current(current, frequency, target, name):
-    """Frequency at one control current, interpolated along the sweep."""
+    """Frequency at one control current, from a cubic through the four nearest points.
+
+    A straight chord between two levels reads up to about 0.015 % of f0 off, and differently for
+    P and N when their currents differ."""
     if np.any(np.diff(current) <= 0):
         raise SystemExit(f"{name}: the control currents do not rise along the sweep: {current}")
     if not current[0] <= target <= current[-1]:
         raise SystemExit(f"{name}: {target:.3g} A lies outside the swept {current[0]:.3g} to {current[-1]:.3g} A")
-    return float(np.interp(target, current, frequency))
+    nearest = np.sort(np.argsort(np.abs(current - target))[:4])
+    offset = (current[nearest] - target) / np.ptp(current[nearest])
+    return float(np.polyfit(offset, frequency[nearest], 3)[-1])
 
 
 def figures(table):
     data = np.loadtxt(table, skiprows=1, ndmin=2)
-    if data.shape != (POINTS, 4):
-        raise SystemExit(f"{table}: expected {POINTS} rows of current and frequency for P and N, got {data.shape}")
-    if not np.all(np.isfinite(data)) or np.any(data <= 0):
+    if data.shape != (POINTS, 5):
+        raise SystemExit(f"{table}: expected {POINTS} rows of current and frequency for P and N and spare time, "
+                         f"got {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(data[:, :4] <= 0):
         raise SystemExit(f"{table}: every current and frequency must be positive and finite")
+    overrun = np.flatnonzero(data[:, 4] <= 0)
+    if overrun.size:
+        raise SystemExit(f"{table}: windows {(overrun + 1).tolist()} were timed past their ends")
 
-    currentp, frequencyp, currentn, frequencyn = data.T
+    currentp, frequencyp, currentn, frequencyn, _ = data.T
     nonlinearity = max(nonlinearity_pct(currentp, frequencyp), nonlinearity_pct(currentn, frequencyn))
 
     # both oscillators at the same current, so that the gm_stage mirrors' mismatch drops out
