@@ -5,7 +5,7 @@ loop: whole front end on transistors from a supply ramp, DC input {vin}
 .param tclk = 1.953125u
 .param tramp = 10u
 .param tclock0 = 12u
-.param settle = 96
+.param settle = 64
 .param counted = 256
 .param tend = {tclock0 + (settle + counted + 0.5)*tclk}
 
@@ -38,7 +38,7 @@ xloadp togglep 0 0 vbench vbench togglepload sky130_fd_sc_hd__inv_1
 xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 
 * Solver settings for the kit flops: see the flop bench and doc/simulation.rst.
-.options method=gear reltol=1e-4 chgtol=1e-15 klu
+.options method=gear reltol=1e-4 chgtol=1e-16 klu
 .tran 20n {tend} 0 100n uic
 .csparam vin={vin}
 .csparam vdd={vdd}
