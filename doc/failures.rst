@@ -73,3 +73,110 @@ at +10 mV it locks but reads 0.687 instead of 0.75, a gain about 25 % low (``.ci
 falls from 10.4 to 8.8 while the DAC current stays fixed, which lowers the gain by about 15 %. The
 trip depth (0.76 V) and the MIM corner also raise the DAC's phase step by about 30 %. The cause is
 not found yet, and the row stays open.
+
+Failures met while the phase lock was added
+===========================================
+
+Each note gives the cause and the fix, or says that the failure is still open. Figures name
+the run that showed them.
+
+Lock loop oscillated
+--------------------
+
+The first filter (40 nA pumps, 2 Mohm, 6.6 pF, 0.7 pF of MIM across) never locked at tt: vtune
+swung 0.72 to 0.96 V and the oscillators 0.75 to 1.75 fs in a limit cycle (``phaselock`` at tt,
+solver at the default charge tolerance). The crossover sat next to the pole that the lock
+sinks' gate capacitance makes with R. A second cut (24 nA, 1 Mohm, 24 pF) still cycled with a
+period of 14 clocks, because Kv measured in the loop was 4.5 MHz/V, twice the plan. The pumps
+were cut to 12 nA. Open: with the cheaper solver settings the detector flops also missed
+pulses, so the later runs that did not lock cannot tell a loop fault from a simulator fault. A
+run with the toggle-clean settings is recorded in ``doc/loop.rst``.
+
+Hold leakage at ff_hot
+----------------------
+
+In test mode the DN switches and the offset sink sat at VGS = 0 and leaked 2.5 pA from vtune at
+ff_hot (``hold`` bench), a droop of 0.32 % of f0 over two windows against 0.1 %. L = 2 DN
+switches alone gave 1.9 pA, because the off sinks under them leak as much. Fix: in hold, PMOS
+pull-ups take the nodes under the DN and offset switches to vdda, so each switch sees -vtune of
+gate drive, and the offset sink gets a switch of its own. The leakage is 0.37 pA at ff_hot.
+
+Kit flops miss their clock at the cheaper solver settings
+---------------------------------------------------------
+
+With ``chgtol=1e-15`` the flop bench on the current circuits gave 5 toggle faults at tt and 2
+at ss_cold, and timed out at ff_hot after 30 minutes. Unlike the false flips of the first cut,
+these are missed toggles: a full 12 ns pulse from 0 to 1.8 V left the toggle flop unchanged,
+after a 1.6 ns step across the pulse's rising edge. Extracting the kit flops (C only) with the
+same settings left 7 faults in 60 clocks at tt. Fix: ``chgtol=1e-16`` in every deck with kit
+flops, at about 1.5 times the CPU (``doc/simulation.rst``).
+
+The oscillator bench started on an unsettled bias
+-------------------------------------------------
+
+With a supply ramp and ``uic`` the large vbn diode array charged from 500 nA for more than
+8 us, with vcas at 0.12 V, so the comparators retriggered every 20 ns and the first figures came
+from starved cascodes. Fix: the oscillator bench starts from the operating point with both
+ramps set to the supply by ``.ic``; a plain operating point froze both comparators at their
+balance point at ff_hot. A window timed past its end now fails the run.
+
+Oscillators pulled each other through vbn
+-----------------------------------------
+
+The comparator sink's gate charge changes by about 25 fC as it leaves triode at each trip, and on
+a bare vbn that kick moved the other oscillator: ten samples gave sigma = 0.26 % with the pair
+pushed about 0.3 % apart, against 0.09 % with vbn ideally buffered (scratch decks at tt). Fix:
+3.3 pF of NMOS gate on vbn in each oscillator. Ten samples of the oscillator bench then gave
+sigma = 0.069 %.
+
+Oscillator matching attempts
+----------------------------
+
+A larger trip device gains little, because its threshold mismatch also shifts its gate charge
+over the ramp, and more gate leaves room for fewer MIM units: 128, 256 and 384 um^2 gave
+0.104, 0.092 and 0.093 % sigma. A sink gated from vdda was worse (0.22 %), because its large
+saturation voltage slows the trip node. The committed cut is the 256 um^2 device with the vbn
+decoupling above.
+
+Simulator mismatch floor
+------------------------
+
+At reltol 1e-4 with nominal devices, the two oscillators differed by up to 0.085 % in the first
+cut of the oscillator bench, which would have hidden the row. With the settled start and the
+interpolation at four levels the floor is about 0.02 % at reltol 1e-4 and chgtol 1e-16, so the
+bench keeps those settings (``doc/oscillator.rst``).
+
+Bias, Gm stage and DAC for the new operating point
+--------------------------------------------------
+
+* One W=0.55 L=16 lock sink reached only 0.60 uA at vtune = 1.0 V at ss_cold. Fix: three strings
+  of two units per side.
+* Two units in parallel per side put input_noise at 6.245 uVrms at ff_hot, because the kit models
+  the sinks' thermal noise with a gamma near 2. Fix: the 1.5-unit sink over six units of area,
+  5.679 uVrms.
+* With a 40 nA vcas leg the lock sinks had 3 mV of margin at 0.8 uA. Fix: a 100 nA vcas leg.
+* At ff_hot with -20 mV in and both DAC units on sump the pair had -6 mV of margin. Fix: the
+  replica at half the pair's density and wider mirror devices, 70 mV.
+* The DAC-side sum-node diode carried 5 nA at 20 mV at ss_cold with the 200 nA bleed. Fix: a
+  140 nA bleed of unit devices, 65.7 nA.
+
+All from the ``headroom`` and ``noise`` benches at the corners named.
+
+Layout
+------
+
+* Magic's poly.4 (96 hits): the gate pad widened right at the diffusion edge. Fix: the gate keeps
+  its width for 0.15 um past the diffusion.
+* Latch-up distance over 15 um beside the W=16 trip fingers and the W=20 decoupling gate. Fix: a
+  second tap above tall devices.
+* The first extraction gave 8.5 fF from ctrlp to ctrln, because each bus ran 0.6 um from the
+  other side's top plates. Fix: vdda metal-4 shields, 1.6 fF.
+* met4.5b: a plate wider than 3 um needs 0.4 um to the shield. Fix: 0.4 um and a 2.7 um row gap.
+* The pair bench's mirror delivered 0.98 uA for 1.10 uA in. Fix: a wide-swing mirror.
+
+Crossings (open)
+----------------
+
+``make crossings`` found two cases outside the locked corners: at fs_hot (fs, 1.98 V, 70 C) the
+pair leaves saturation by 81 mV and input_noise reads 8.66 uVrms, and at sf_cold (sf, 1.62 V,
+0 C) the tail keeps only 103 mV against its 150 mV line. Both stand in ``signoff/pending``.
