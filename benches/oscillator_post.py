@@ -28,18 +28,21 @@ def at_current(current, frequency, target, name):
     return float(np.polyfit(offset, frequency[nearest], 3)[-1])
 
 
-def figures(table):
+def figures(table, spare=True):
+    """Figures of a sweep table; spare=False reads a table without the spare-time column."""
+    columns = 5 if spare else 4
     data = np.loadtxt(table, skiprows=1, ndmin=2)
-    if data.shape != (POINTS, 5):
-        raise SystemExit(f"{table}: expected {POINTS} rows of current and frequency for P and N and spare time, "
-                         f"got {data.shape}")
+    if data.shape != (POINTS, columns):
+        raise SystemExit(f"{table}: expected {POINTS} rows of {columns} columns (current and frequency for P "
+                         f"and N{', spare time' if spare else ''}), got {data.shape}")
     if not np.all(np.isfinite(data)) or np.any(data[:, :4] <= 0):
         raise SystemExit(f"{table}: every current and frequency must be positive and finite")
-    overrun = np.flatnonzero(data[:, 4] <= 0)
-    if overrun.size:
-        raise SystemExit(f"{table}: windows {(overrun + 1).tolist()} were timed past their ends")
+    if spare:
+        overrun = np.flatnonzero(data[:, 4] <= 0)
+        if overrun.size:
+            raise SystemExit(f"{table}: windows {(overrun + 1).tolist()} were timed past their ends")
 
-    currentp, frequencyp, currentn, frequencyn, _ = data.T
+    currentp, frequencyp, currentn, frequencyn = data[:, :4].T
     nonlinearity = max(nonlinearity_pct(currentp, frequencyp), nonlinearity_pct(currentn, frequencyn))
 
     # both oscillators at the same current, so that the gm_stage mirrors' mismatch drops out

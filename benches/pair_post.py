@@ -10,7 +10,7 @@ from oscillator_post import figures  # noqa: E402
 
 def main():
     table = Path(os.environ["SIGNOFF_DIR"]) / "frequencies.txt"
-    results = figures(table)
+    results = figures(table, spare=False)
     print(f"nonlinearity_pct = {results['nonlinearity_pct']:.5g}")
     print(f"f0_ratio = {results['f0_ratio']:.5g}")
     print(f"fp_minus_fn_pct = {results['mismatch_pct']:.5g}")

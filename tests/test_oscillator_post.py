@@ -98,3 +98,22 @@ def test_window_timed_past_its_end_fails(tmp_path):
     done = run(tmp_path)[0]
     assert done.returncode != 0
     assert "[2]" in done.stderr
+
+
+def test_four_column_table_of_the_pair_bench(tmp_path):
+    import importlib.util
+
+    import pytest
+    spec = importlib.util.spec_from_file_location("oscillator_post", SCRIPT)
+    oscillator_post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(oscillator_post)
+    current = np.linspace(0.3e-6, 1.1e-6, oscillator_post.POINTS)
+    frequency = 512e3 * current / 0.65e-6
+    table = tmp_path / "frequencies.txt"
+    rows = "\n".join(f"{i} {f} {i} {f}" for i, f in zip(current, frequency))
+    table.write_text("currentp_a frequencyp_hz currentn_a frequencyn_hz\n" + rows + "\n")
+    results = oscillator_post.figures(table, spare=False)
+    assert results["f0_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert results["mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(SystemExit):
+        oscillator_post.figures(table)

@@ -7,62 +7,57 @@ oscillators, and the phase difference of the two oscillators is the loop
 integrator. Kit flip-flops sample the oscillators' toggles on CLK (512 kHz) and
 their XOR is DOUT, a first-order delta-sigma stream whose density is
 (1 + vin/20 mV)/2. DOUT XOR CHOP steers a return-to-zero current DAC back into
-the mirror inputs. Everything runs from one 1.62 to 1.98 V supply, with analog
-(vdda) and logic (vddd) on separate pins.
+the mirror inputs. A common-mode phase lock adds an equal current to both
+oscillators, so that their mean phase sits 0.34 of a cycle past each CLK rising
+edge and the sampled XOR becomes a fixed-threshold quantizer. Everything runs
+from one 1.62 to 1.98 V supply, with analog (vdda) and logic (vddd) on separate
+pins.
 
 ```
             vcm (bias)
              | 2 Mohm xhigh_po, one a side
 inp, inn ---+--> input chopper --> PMOS pair --> sump, sumn --> NMOS mirrors --> output chopper --> cascodes --> oscillator P, N
-                                                  ^     (bleed)                                                         |
-                                                  |                                                             pulse P, pulse N
-                                               RZ DAC <-- RZ gating, polarity = data XOR chop <-- retimer: toggles,
-                                                                     test mux                     sampling DFFs, XOR --> dout
+                                                  ^     (bleed)                  ^ lock sinks (vtune)                   |
+                                                  |                              |                              pulse P, pulse N
+                                               RZ DAC <-- RZ gating <-- retimer: toggles, sampling DFFs, XOR --> dout
+                                                                         phase detectors --> up, dn --> phase_lock --> vtune
 ```
 
 ## Status
 
-The first transistor cut works at the typical corner: the whole loop locks
-from a supply ramp and its DOUT density follows the input. The table comes
-from `spec/table.md` of `.ci/run` on a clean clone on 2026-12-21 (schematic
-netlists, since nothing is drawn yet). Its verdict was SIGNOFF OPEN: every
-row that misses is in `signoff/pending`, so nothing here is signed off yet.
+This revision adds the phase lock (a phase-frequency detector per oscillator
+against CLK falling in the retimer, the `phase_lock` cell with its pumps, the
+0.32 I_cp lock-point offset and the loop filter), the oscillator resized for
+f0 = fs with its matching repaired, the bias, Gm stage and DAC repairs of the
+review, and the oscillator core drawn by a gdstk script
+(`layout/oscillator_pair.py`, 289.9 by 63.3 um, 18,346 um^2), which is DRC and
+LVS clean and is simulated extracted in both configurations.
 
-| Row | Limit | Worst | Where | From | Status |
-|---|---|---|---|---|---|
-| loop_typical: density error at -15, 0, +15 mV | at most 0.04 | 0.00097 | tt, 0 mV | schematic | met |
-| power | at most 12 uW | 4.87 uW | tt, 0 mV | schematic | met |
-| loop_density: density error at -10, +10 mV | at most 0.04 | 1 (loop slips) | ff_hot, -10 mV | schematic (core not drawn) | missed at ff_hot; tt 0.0028, ss_cold 0.0040 |
-| oscillator_linearity | at most 2 % | 0.39 % | ff_hot | schematic (core not drawn) | met |
-| gm_offset, 10 samples | at most 200 uV | 66.6 uV | tt, sample 3 | schematic | met |
-| input_noise, estimate from .noise | at most 6 uVrms | 4.98 uVrms | ff_hot | schematic | met |
-| model_sndr | at least 60 dB | | | model | not built; event model at most 59.2 dB |
-| model_agreement | at most 0.02 | | | model | not built |
-| logic_bench, logic_reset, flow rows | | | | | not built |
-| model_sfdr (stretch) | at least 70 dB | | | model | not built |
-| testmode_gain (stretch) | at most 3 % | | | | not built |
+The whole loop is not signed off. With solver settings that keep the kit flops
+honest, one loop run costs about 100 CPU-minutes, which CI's budget cannot hold
+for the nine loop runs and three lock runs, so those rows stand in
+`signoff/pending` with the reason and the recorded runs (`doc/loop.rst`). The
+model, the test-mode logic and its flow, and the datasheet are not built yet.
 
-At tt the oscillator bench gives f0 = 79.8 kHz (0.156 fs) at 0.22 uA, and the
-loop's density is 0.87496 at +15 mV against an ideal 0.875. At ff_hot the loop
-slips at -10 mV and its gain is about 25 % low at +10 mV, which is not yet
-analysed. The quantizer study
-(`doc/quantizer.rst`) shows that no free-running placement of f0 reaches the
-SNDR row, so a phase lock of the oscillators to CLK is the next design step.
+RESULTS_TABLE
 
 ## Tools
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
-numpy and matplotlib, and `signoff`, the sign-off command installed on the
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with numpy, matplotlib and gdstk, and `signoff`, the sign-off command installed on the
 design machines (`signoff help`). signoff runs every bench at the locked
 corners, compares the project's copy of the locked limits, and ends with one
 verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items in `signoff/pending`.
 
-## Two commands
+## Commands
 
 ```
-make loop    # the whole loop on transistors at typical, at the DC inputs of the rows; prints the densities
-make test    # pytest, then signoff run on signoff/frontend.toml, then the open items
+make test        # pytest, then the layout and signoff run on both configurations, then the open items
+make layout      # draws the oscillator core into build/layout/oscillator_pair.gds
+make loop        # the whole loop on transistors at typical, at the DC inputs of the rows
+make crossings   # each block's shortest bench at the crossings of the ranges (doc/crossings.csv)
+make study-lock  # the quantizer study with the phase lock (doc/quantizer.rst)
 ```
 
 `.ci/run` installs what these need (a Python venv from `requirements.txt`)
@@ -72,11 +67,13 @@ and runs `make test`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: bias, gm_stage, dac, oscillator, oscillator_pair, retimer, frontend |
+| `circuits/` | one SPICE subcircuit a block: bias, gm_stage, dac, oscillator, oscillator_pair, retimer, phase_lock, frontend |
+| `layout/` | the gdstk script that draws the oscillator core, and its renderer |
 | `benches/` | ngspice decks, one a row group, and their post scripts |
-| `model/` | the quantizer event model and the f0/fs study |
-| `tools/` | measurement code (SNDR, density, linearity), the gm/ID and delay table builders |
+| `model/` | the quantizer event model, the free-running study and the lock study |
+| `tools/` | measurement code (SNDR, density, linearity, edges and phases), table builders, the crossings runner |
 | `tables/` | gm/ID and comparator delay tables, generated by `make tables` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the two sign-off configurations, the locked limits and the open items |
+| `crossings/` | the configuration of the crossings, which CI does not run |
 | `doc/` | design notes, the review table and the failure notes |
-| `tests/` | pytest tests of the measurement code and the model |
+| `tests/` | pytest tests of the measurement code and the model, and the planted faults |
