@@ -88,11 +88,46 @@ it, so it is good to about 20 %.
      - 841
 
 The charge tolerance is what matters. A shorter maximum step alone, and extraction of the kit
-flops alone, both left faults. chgtol 1e-15 is the cheapest setting with none in this sample,
-at 1.6 times the CPU of the faulty default and 0.42 times that of chgtol 1e-16 with trtol 1,
-the setting that had cleared the whole loop at ff_hot before.
+flops alone, both left faults. chgtol 1e-15 was the cheapest setting with none in that sample.
 
-The sample above is 28 clocks at one corner. The project's own row ``toggle_faults`` holds
-the flop bench (150 clocks, the current circuits) to zero at every corner in each sign-off run,
-and each loop run checks its own counted window, so a setting that is not clean enough shows
-up as a failure, not as a wrong density.
+The current circuits
+--------------------
+
+Once the oscillators ran at fs with their new comparator, and the retimer carried the phase
+detectors, chgtol 1e-15 was no longer enough: the flop bench (150 clocks) gave 5 toggle faults at
+tt and 2 at ss_cold, and did not finish at ff_hot within 30 minutes (``signoff sim
+signoff/frontend.toml flops``). These faults are missed toggles: a full 12 ns pulse left the
+toggle flop unchanged after a 1.6 ns step across the pulse's rising edge. The same deck was run
+for 60 clocks at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (all with gear, reltol 1e-4 and KLU)
+     - Pulses P, N
+     - Toggle faults
+     - CPU (s)
+   * - chgtol 1e-15, kit flops extracted by Magic (C only)
+     - 210, 208
+     - 7
+     - 1064
+   * - chgtol 1e-16
+     - 210, 208
+     - 0
+     - 1474
+   * - chgtol 1e-15, trtol 1
+     - 210, 208
+     - 0
+     - 1592
+   * - chgtol 1e-16, kit flops extracted by Magic (C only)
+     - 210, 208
+     - 0
+     - 1605
+
+So the decks run chgtol 1e-16, without trtol. That costs about 25 CPU-seconds a clock with the
+whole retimer running (the CPU above is user time with five other runs on the machine), so a
+loop run of 64 settling and 256 counted clocks needs about 130 CPU-minutes, and a lock run
+about 45. The project's own row ``toggle_faults`` holds the flop bench (40 clocks, the current
+circuits) to zero at every corner in each sign-off run, and each loop run checks its own
+counted window, so a setting that is not clean enough shows up as a failure, not as a wrong
+density.
