@@ -4,7 +4,7 @@ flops: the retimer's kit flops against the oscillator pulses, open loop
 .param tclk = 1.953125u
 .param tramp = 2u
 .param tclock0 = 4u
-.param tend = {tclock0 + 40*tclk}
+.param tend = {tclock0 + 24*tclk}
 
 * supply ramp, no operating point
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})

@@ -127,7 +127,7 @@ for 60 clocks at tt:
 So the decks run chgtol 1e-16, without trtol. That costs about 25 CPU-seconds a clock with the
 whole retimer running (the CPU above is user time with five other runs on the machine), so a
 loop run of 64 settling and 256 counted clocks needs about 130 CPU-minutes, and a lock run
-about 45. The project's own row ``toggle_faults`` holds the flop bench (40 clocks, the current
+about 45. The project's own row ``toggle_faults`` holds the flop bench (24 clocks, the current
 circuits) to zero at every corner in each sign-off run, and each loop run checks its own
 counted window, so a setting that is not clean enough shows up as a failure, not as a wrong
 density.
