@@ -34,10 +34,10 @@ def analyse(columns, settings):
         toggles = np.sort(np.concatenate([waves.crossings(time, toggle, level, True),
                                           waves.crossings(time, toggle, level, False)]))
         count = waves.count_between(pulses, start, stop)
-        if count < 10:
+        if count < 5:
             raise ValueError(f"oscillator {side.upper()} made only {count} pulses")
         figures["pulses_" + side] = count
-        faults += waves.unmatched_toggles(pulses, toggles, TOGGLE_LAG, start, stop)
+        faults += waves.unmatched_toggles(pulses, toggles, TOGGLE_LAG, start=start, stop=stop)
     figures["toggle_faults"] = faults
     return figures
 

@@ -131,3 +131,9 @@ about 45. The project's own row ``toggle_faults`` holds the flop bench (24 clock
 circuits) to zero at every corner in each sign-off run, and each loop run checks its own
 counted window, so a setting that is not clean enough shows up as a failure, not as a wrong
 density.
+
+With chgtol 1e-16 the flop bench over 24 clocks gave no toggle fault at tt (19 and 19 pulses),
+ss_cold (9 and 8) and ff_hot (38 and 37), in 963 CPU-seconds for the three corners (``signoff
+sim signoff/frontend.toml flops -j 3``, its post script rerun on the same waveforms after a
+keyword fix). The ss_cold sample is thin, because vtune is held at 0.48 vdd there and the
+oscillators run near 0.4 fs.
