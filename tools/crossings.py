@@ -31,7 +31,7 @@ def figures_from_log(bench, corner):
 
 
 def run(bench, corner):
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT,
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1"], cwd=ROOT,
                           capture_output=True, text=True)
     first = done.stdout.splitlines()[0] if done.stdout else ""
     figures = dict(FIGURE.findall(first.split(":", 1)[1])) if ":" in first else {}
