@@ -48,3 +48,25 @@ Simulation settings
 
 The deck runs with ``method=gear reltol=1e-4 chgtol=1e-15`` and KLU, a 20 ns step and a 100 ns
 maximum step. ``doc/simulation.rst`` gives the reason and the search that chose it.
+
+Recorded runs of the locked loop
+--------------------------------
+
+These runs were made outside CI with ``signoff sim``, one thread each, on the extracted core.
+
+* ``signoff sim signoff/frontend.toml phaselock --corner tt`` with chgtol 1e-16 and the step at
+  clock 64 (1793 CPU-seconds for 104 clocks): no toggle fault, vtune settled 13.2 mV lower after
+  the 5 % current step with 10.0 % overshoot (the ``lock_stability`` line is 30 %), but the mean
+  phase was still moving from 0.16 towards about 0.30 at clock 64, with a clock-to-clock ripple
+  of about 0.04 from the loop's own dither, so ``lock_clocks`` read not locked. The bench now
+  waits 128 clocks before the step.
+* The same bench with chgtol 1e-15 (1638 CPU-seconds for 128 clocks) never settled: the
+  detector and toggle flops missed pulses, and the mean phase wandered over the whole half
+  cycle. Those figures are not used.
+* No loop run with chgtol 1e-16 has finished: one at tt and 0 mV was stopped after 29
+  CPU-minutes of its expected 130.
+
+A loop run costs about 25 CPU-seconds a clock with the toggle-clean settings, so the bench's
+320 clocks take about 130 CPU-minutes and a lock run about 45 to 70. CI gives each such run 15
+minutes, so the loop and lock rows stand in ``signoff/pending`` until the runs are made
+cheaper or are run outside CI.
