@@ -2,13 +2,13 @@ oscillator: pair driven by gm_stage at 11 lock currents, toggle flop loads
 
 * schedule
 * Each window holds one vtune level, chosen for 0.4 to 1.1 uA per side at tt in steps of 0.07 uA.
-* Its length comes from the period at that current, with margin for ss_cold, where a level runs
-* up to 1.4 times slower. Each window times its periods from the first crossing after the step,
+* Its length comes from the period at that current, with margin for ss_cold, where a level of the
+* extracted core runs up to 1.55 times slower. Each window times its periods from the first crossing after the step,
 * since the first whole period after a step is already within 1e-4 of the settled f/I. The four
 * windows around 0.65 uA, which give mismatch_pct, time nnear periods and the others nfar. The
 * first window starts at the operating point and lets three periods pass, because the gm_stage
 * outputs drift for about 15 us after it.
-.param margin = 1.5
+.param margin = 1.8
 .param nfar = 1
 .param nnear = 2
 .param level1 = 0.585
