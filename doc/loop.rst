@@ -60,6 +60,13 @@ These runs were made outside CI with ``signoff sim``, one thread each, on the ex
   phase was still moving from 0.16 towards about 0.30 at clock 64, with a clock-to-clock ripple
   of about 0.04 from the loop's own dither, so ``lock_clocks`` read not locked. The bench now
   waits 128 clocks before the step.
+* The same bench with the step at clock 128 (``signoff sim signoff/frontend.toml phaselock
+  --corner tt``, its deck rerun by hand past the bench's 15-minute limit, 3096 CPU-seconds for 168
+  clocks): ``lock_clocks`` = 56 (the row allows 128), ``overshoot_pct`` = 10.9 (30 allowed),
+  settled c = 0.281, clock-to-clock ripple of c 0.046 peak to peak and 0.018 rms, vtune 0.849 V,
+  and a 11.9 mV step of vtune. The lock point sits 0.06 below the planned 0.34, just under the
+  lock study's band of 0.29 to 0.40, and the ripple is over the plan's 0.01 (the study puts most
+  of it on the quantizer's own dither). Both are open.
 * The same bench with chgtol 1e-15 (1638 CPU-seconds for 128 clocks) never settled: the
   detector and toggle flops missed pulses, and the mean phase wandered over the whole half
   cycle. Those figures are not used.
