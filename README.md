@@ -39,7 +39,23 @@ for the nine loop runs and three lock runs, so those rows stand in
 `signoff/pending` with the reason and the recorded runs (`doc/loop.rst`). The
 model, the test-mode logic and its flow, and the datasheet are not built yet.
 
-RESULTS_TABLE
+The table comes from `build/signoff/frontend/spec/table.md` of `.ci/run` on a
+clean clone of commit 5191109 (2026-12-22, 2373 s of CI wall time on 8 cores,
+verdicts SIGNOFF PASS for `oscillator_pair` and SIGNOFF OPEN for `frontend`).
+signoff's table labels the front end's rows "schematic"; the oscillator pair in
+them is the extracted layout (`[[cell]]` with its layout key).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| pair_linearity (oscillator_pair, extracted) | at most 2 % | met at all three corners | | met |
+| oscillator_linearity | at most 2 % | 0.955 % | ff_hot | met |
+| gm_offset, 10 samples | at most 200 uV | 40.5 uV | tt sample 10 | met |
+| input_noise, estimate from .noise | at most 6 uVrms | 5.679 uVrms | ff_hot | met |
+| toggle_faults (own row, flop bench) | 0 | 0 | all corners | met |
+| oscillator_mismatch (own row), 10 samples | 3 sigma at most 0.25 % | 42.4 % | tt | missed, pending |
+| loop_typical, loop_density, power | | | | not measured: runs end at the 15-minute limit, pending |
+| lock_startup, lock_stability | | | | not measured in CI, pending; 56 clocks and 10.9 % at tt outside CI (`doc/loop.rst`) |
+| model_sndr, model_agreement, logic and flow rows, stretch rows | | | | not built, pending |
 
 ## Tools
 
