@@ -178,7 +178,8 @@ results table carries the sign-off figures.
      - chgtol 1e-15 in every deck with kit flops (``doc/simulation.rst``). The loop bench
        counts oscillator pulses and voids its figure when any toggle edge lacks its pulse,
        and checks that the mean phase has settled before it counts.
-     - ``flops`` bench with the ``toggle_faults`` row at every corner; every loop run.
+     - ``flops`` bench with the ``toggle_faults`` row at every corner; each loop run checks its
+       own window, though none has finished in CI yet.
    * - Oscillator P/N mismatch is 1.4 % sigma from the 0.5 um^2 trip device, and nothing
        measures it.
      - major
@@ -205,7 +206,8 @@ results table carries the sign-off figures.
      - minor
      - The enable comes from a kit flop on CLK whose clock is four buffers late and whose
        reset follows CLK.
-     - Every loop run (the enable is in the loop).
+     - The loop and phaselock decks, which carry the enable; the one finished lock run at tt
+       (``doc/loop.rst``). No loop run has finished in CI yet.
    * - The IP never sees 5 ns clock edges.
      - minor
      - The benches drive CLK and CHOP straight from 5 ns sources; the retimer buffers them

@@ -10,7 +10,7 @@ them. A capture flop loads DOUT, and kit inverters load the two toggles as the t
 will.
 
 The phase lock pulls in from the ramp while the first clocks run. Clocks 0 to ``settle`` - 1
-(96) settle, and the next 256 are counted. The deck writes the waveforms it needs, and
+(64) settle, and the next 256 are counted. The deck writes the waveforms it needs, and
 ``loop_post.py`` reads them and prints:
 
 .. list-table::
