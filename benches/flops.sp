@@ -43,7 +43,7 @@ cupn upn 0 1f
 cdnn dnn 0 1f
 
 * Solver settings for the kit flops, the same as the loop's (doc/simulation.rst)
-.options method=gear reltol=1e-4 chgtol=1e-16 klu
+.options method=gear reltol=1e-4 chgtol=1e-16 klu bypass=1
 .tran 20n {tend} 0 100n uic
 .csparam vdd={vdd}
 .csparam tclock0={tclock0}

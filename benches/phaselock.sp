@@ -5,7 +5,7 @@ phaselock: pull-in of the common-mode phase lock from a supply ramp, then a step
 .param tclk = 1.953125u
 .param tramp = 10u
 .param tclock0 = 12u
-.param stepclock = 128
+.param stepclock = 160
 .param after = 40
 .param tstep = {tclock0 + (stepclock + 0.75)*tclk}
 .param tend = {tclock0 + (stepclock + after + 0.5)*tclk}
@@ -39,7 +39,7 @@ xloadp togglep 0 0 vbench vbench togglepload sky130_fd_sc_hd__inv_1
 xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 
 * Solver settings for the kit flops, the same as the loop's (doc/simulation.rst)
-.options method=gear reltol=1e-4 chgtol=1e-16 klu
+.options method=gear reltol=1e-4 chgtol=1e-16 klu bypass=1
 .tran 20n {tend} 0 100n uic
 .csparam vdd={vdd}
 .csparam tclk={tclk}

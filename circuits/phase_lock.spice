@@ -26,12 +26,14 @@ xs_upn vtune upn supn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad
 xs_dnp vtune dnp sdnp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs_dnn vtune dnn sdnn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* lock-point offset, 0.32 I_cp = 3.8 nA, always on outside test mode
+* lock-point offset, about 0.25 I_cp = 3.0 nA, always on outside test mode
 * Locked to CLK falling alone the mean phase would sit at c = 0.5. This sink asks each clock
-* for 0.32 T of net UP from the two pumps, which moves the lock point to c = 0.34.
+* for about 0.32 T of net UP from the two pumps, which moves the lock point to c = 0.34. At
+* L=8 the W=0.42 sink carried 0.348 of the diode's current (narrow width) and the locked run
+* at tt settled at c = 0.281, so L=11 (c = 0.312 at tt).
 * A switch on run opens it in hold.
 xs_offset vtune run offset vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn_offset offset nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_offset offset nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=11 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * hold pull-ups: in test mode the nodes under the DN and offset switches go to vdda, so each
 * switch is held off by -vtune of gate drive. At VGS = 0 they leaked 0.6 pA each at ff_hot.

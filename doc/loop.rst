@@ -77,3 +77,45 @@ A loop run costs about 25 CPU-seconds a clock with the toggle-clean settings, so
 320 clocks take about 130 CPU-minutes and a lock run about 45 to 70. CI gives each such run 15
 minutes, so the loop and lock rows stand in ``signoff/pending`` until the runs are made
 cheaper or are run outside CI.
+
+Runs with device bypass
+-----------------------
+
+Run outside CI with ``bypass=1`` (``signoff sim signoff/frontend.toml loop --corner C --at
+vin=V``, the bench's limit raised for the run), 64 settling and 256 counted clocks, the lock's
+offset sink still at L=8:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Density (ideal)
+     - Pulses and toggles P, N
+     - Locked by the bench's check
+     - c, spread
+     - Power (uW)
+   * - tt, +15 mV
+     - 0.883 (0.875)
+     - 256/256, 255/255
+     - no: c was 0.105 off in clock 32, the lock settled near clock 40
+     - 0.275, 0.036
+     - 8.82
+   * - ff_hot, +10 mV
+     - 0.738 (0.750)
+     - 256/256, 256/256
+     - no: the pull-in ended near clock 83, inside the counted window
+     - 0.296, 0.156
+     - 10.74
+
+Both densities are within 0.013 of ideal, but the bench voids them (``density_error`` = 1)
+because its lock check fails, so neither row is met. Once locked, c moves by at most 0.03 from
+its mean over any 8 clocks. The pull-in is slew-limited by the pumps: the filter presets to
+0.46 vdd, while the lock needs 0.38 vdd at ff_hot and 0.57 vdd at ss_cold.
+
+The phaselock bench with the offset sink at L=11 (``signoff sim signoff/frontend.toml phaselock
+-j 3``, step at clock 128) gave at tt lock_clocks = 60, c = 0.312, ripple 0.049 and jitter
+0.019 rms, overshoot 9.0 %. At ff_hot the mean phase settled only near clock 105, too late for
+32 clocks of hold before the step (lock_clocks reads 9999), and at ss_cold the oscillators
+still ran slow at clock 128 (vtune 0.94 V and rising), so the post could not read the step.
+The bench now steps at clock 160, so that it can read a lock_clocks up to 128. A smaller C1
+(ten units split five and five) was drafted but not run, and is not in the circuit.

@@ -5,7 +5,7 @@ Every deck that simulates kit flops runs with
 
 ::
 
-   .options method=gear reltol=1e-4 chgtol=1e-15 klu
+   .options method=gear reltol=1e-4 chgtol=1e-16 klu bypass=1
 
 and a 100 ns maximum step. This page records why.
 
@@ -137,3 +137,56 @@ ss_cold (9 and 8) and ff_hot (38 and 37), in 963 CPU-seconds for the three corne
 sim signoff/frontend.toml flops -j 3``, its post script rerun on the same waveforms after a
 keyword fix). The ss_cold sample is thin, because vtune is held at 0.48 vdd there and the
 oscillators run near 0.4 fs.
+
+Where the time goes
+-------------------
+
+A 16-clock cut of the loop deck at tt (supply ramp, the extracted core, vin = 0) was run with
+``rusage all`` on one thread. It took 32,865 accepted and 14,412 rejected timepoints in
+289 s, 71 % of it loading the device matrix (3407 equations). Grouping the timepoints by the
+nearest edge, one locked clock costs about 2300 points: 410 at CLK rising, 320 at CLK falling
+and about 690 at each oscillator pulse. The median step is 5 ps. The same cut of the flop bench
+with the retimer removed (pulses into 3 fF) took 7651 points and 16.5 s, against 19,221 points
+and 122 s with it, so the kit flops set both the number of steps and most of the load time.
+
+.. list-table:: 16-clock loop cut at tt, one thread, machine shared with other runs
+   :header-rows: 1
+
+   * - Options (gear, chgtol 1e-16, KLU unless named)
+     - Accepted, rejected points
+     - Analysis time (s)
+   * - reltol 1e-4 (the earlier setting)
+     - 32,865, 14,412
+     - 289
+   * - reltol 1e-4, Sparse 1.3 instead of KLU
+     - 32,857, 14,412
+     - 362
+   * - reltol 1e-4, trapezoidal
+     - 22,659, 9824 (chgtol 1e-16 not met by the flops' edges)
+     - not kept
+   * - reltol 1e-4, bypass=1
+     - 32,937, 14,396
+     - 167
+   * - reltol 2e-4, bypass=1
+     - 25,828, 11,352
+     - 174 (heavier load on the machine)
+   * - reltol 1e-4, bypass=1, cshunt 1e-15 (flop bench cut)
+     - 38,453, 16,911
+     - 201, against 122 without cshunt
+   * - chgtol 1e-14 (toggle faults, not usable)
+     - 8233, 3480
+     - 96
+
+Device bypass skips the evaluation of a device whose terminal voltages moved by less than the
+Newton tolerance. It leaves the timestep control alone (the same number of timepoints) and
+cuts the load time by half. It was checked on the flop bench over 60 clocks at every corner
+(``signoff sim signoff/frontend.toml flops -j 3`` with the bench lengthened to 60 clocks):
+tt 58 and 56 pulses, ss_cold 28 and 26, ff_hot 109 and 107, no toggle fault at any corner. Two
+whole loop runs with it (tt at +15 mV and ff_hot at +10 mV, 320 clocks each) had every toggle
+match its pulse (256 and 255, 256 and 256) in about 55 CPU-minutes each, against about 130
+before. So every deck with kit flops now runs ``bypass=1``. reltol 2e-4 saves another fifth of
+the points but was not checked for toggle faults, and is not used.
+
+The plan's aim of 10 CPU-minutes a loop run is far off. A run is still about 320 clocks at
+about 10 CPU-seconds a clock, and nine of them with the three lock runs need about 750
+CPU-minutes, which 8 cores cannot finish within CI's budget beside the other benches.
