@@ -26,7 +26,7 @@ xs_upn vtune upn supn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad
 xs_dnp vtune dnp sdnp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs_dnn vtune dnn sdnn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* lock-point offset, about 0.25 I_cp = 3.0 nA, always on outside test mode
+* lock-point offset, about 0.25 I_cp = 3.0 nA (0.348 at L=8 scaled by length), always on outside test mode
 * Locked to CLK falling alone the mean phase would sit at c = 0.5. This sink asks each clock
 * for about 0.32 T of net UP from the two pumps, which moves the lock point to c = 0.34. At
 * L=8 the W=0.42 sink carried 0.348 of the diode's current (narrow width) and the locked run

@@ -180,3 +180,22 @@ Crossings (open)
 ``make crossings`` found two cases outside the locked corners: at fs_hot (fs, 1.98 V, 70 C) the
 pair leaves saturation by 81 mV and input_noise reads 8.66 uVrms, and at sf_cold (sf, 1.62 V,
 0 C) the tail keeps only 103 mV against its 150 mV line. Both stand in ``signoff/pending``.
+
+Lock point low at tt
+--------------------
+
+With the offset sink at W=0.42, L=8 the locked phaselock run at tt settled at c = 0.281, under
+the study's band of 0.29 to 0.40. At that width the sink carries 0.348 of the diode's current
+in an operating-point check, not 0.32, and the run needed about 0.9 nA more net UP than the
+sink alone explains. Fix: L=11, which gave c = 0.312 at tt. ss_cold and ff_hot were not read
+with it, and the hold and noise benches were not rerun after the change.
+
+Slow pull-in at ss_cold and ff_hot
+----------------------------------
+
+The filter presets to 0.46 vdd on the supply ramp, but the lock needs about 0.38 vdd at ff_hot
+and 0.57 vdd at ss_cold, and the pumps slew C1 (24 pF) by about 1.5 to 2 mV a clock. ff_hot
+settled near clock 105 and ss_cold had not locked by clock 128, so ``lock_startup`` misses at
+ss_cold, and the loop bench's 64 settling clocks are too few at tt and ff_hot. Not mended. A
+smaller C1, or a preset that follows vbn (which moves with the lock's vtune to within about
+0.1 V), are the candidates.

@@ -162,8 +162,8 @@ and 122 s with it, so the kit flops set both the number of steps and most of the
      - 32,857, 14,412
      - 362
    * - reltol 1e-4, trapezoidal
-     - 22,659, 9824 (chgtol 1e-16 not met by the flops' edges)
-     - not kept
+     - 22,659, 9824
+     - 195 (not checked for toggle faults, not used)
    * - reltol 1e-4, bypass=1
      - 32,937, 14,396
      - 167
