@@ -5,7 +5,7 @@ loop: whole front end on transistors from a supply ramp, DC input {vin}
 .param tclk = 1.953125u
 .param tramp = 10u
 .param tclock0 = 12u
-.param settle = 64
+.param settle = 128
 .param counted = 256
 .param tend = {tclock0 + (settle + counted + 0.5)*tclk}
 

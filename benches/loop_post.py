@@ -12,7 +12,7 @@ from tools import waves  # noqa: E402
 NAMES = ("clk", "dout", "togglep", "togglen", "pulsep", "pulsen", "vtune")
 SETTINGS = ("vin", "vdd", "tclk", "tclock0", "settle", "counted")
 LOCK_LIMIT = 0.04       # cycles, mean phase against its settled value
-LOCK_HOLD = 32          # clocks before the counted window
+LOCK_HOLD = 8           # clocks before the counted window; the count itself must stay locked too
 FULL_SCALE = 0.02
 TOGGLE_LAG = 20e-9      # s; a toggle edge follows its pulse by the flop's delay, well under this
 

@@ -190,3 +190,45 @@ the points but was not checked for toggle faults, and is not used.
 The plan's aim of 10 CPU-minutes a loop run is far off. A run is still about 320 clocks at
 about 10 CPU-seconds a clock, and nine of them with the three lock runs need about 750
 CPU-minutes, which 8 cores cannot finish within CI's budget beside the other benches.
+
+Looser tolerances on the flop bench
+-----------------------------------
+
+The flop bench (24 clocks) was run at ff_hot, where false toggles showed first, with looser
+settings in a scratch copy of the deck (``signoff sim ... flops --corner ff_hot``, on a machine
+shared with six other runs, so the times are rough). The period is oscillator P's over its last
+pulses.
+
+.. list-table:: Flop bench at ff_hot, gear, chgtol 1e-16, KLU, bypass
+   :header-rows: 1
+
+   * - reltol, trtol
+     - Timepoints written
+     - Time (s)
+     - Toggle faults
+     - Period of P (ns)
+   * - 1e-4, 7 (the benches' setting)
+     - 63,716
+     - 342
+     - 0
+     - 990.5
+   * - 3e-4, 7
+     - 43,401
+     - 387 (heavier load)
+     - 0
+     - 985.6
+   * - 1e-3, 1
+     - 60,165
+     - 435 (heavier load)
+     - 0
+     - 998 to 1004
+   * - 1e-3, 7
+     - 22,010
+     - 111
+     - 10
+     - 977 to 983
+
+reltol 1e-3 is five times cheaper but flips the toggle flops ten times in 24 clocks.
+trtol = 1 removes the flips at about the cost of the present setting and moves the period by
+1 %, and reltol 3e-4 saves a third of the points but moves the period by 0.5 %. None of them
+halves the cost of a loop run, so the benches stay at reltol 1e-4.

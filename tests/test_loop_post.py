@@ -30,7 +30,7 @@ def toggle_from(time, pulses, lag=0.4e-9):
     return state
 
 
-def record(c=0.34, difference=0.68, density=0.75, extra_toggle=None, slow_n=0.0):
+def record(c=0.34, difference=0.68, density=0.75, extra_toggle=None, slow_n=0.0, pull_in=None):
     clocks = SETTLE + COUNTED + 1
     tend = TCLOCK0 + (clocks - 0.5) * TCLK
     time = np.arange(0, tend, 1e-9)
@@ -41,6 +41,10 @@ def record(c=0.34, difference=0.68, density=0.75, extra_toggle=None, slow_n=0.0)
     first = np.arange(-1, clocks + 1)
     wraps_p = TCLOCK0 + (first - (c + difference / 2)) * TCLK
     wraps_n = TCLOCK0 + (first - (c - difference / 2)) * TCLK * (1 + slow_n)
+    if pull_in is not None:
+        # both oscillators 0.1 cycle late until clock pull_in, as during a pull-in
+        wraps_p = np.where(first < pull_in, wraps_p + 0.1 * TCLK, wraps_p)
+        wraps_n = np.where(first < pull_in, wraps_n + 0.1 * TCLK, wraps_n)
     wraps_p = wraps_p[wraps_p > 0]
     wraps_n = wraps_n[wraps_n > 0]
     pulsep = square(time, wraps_p, 5e-9)
@@ -72,6 +76,18 @@ def test_locked_loop_reads_its_density():
     assert figures["fp_khz"] == pytest.approx(512, rel=1e-3)
     assert figures["toggles_agree"] == 1
     assert figures["phase_locked"] == 1
+
+
+def test_pull_in_before_the_hold_window_counts():
+    figures = loop_post.analyse(*record(pull_in=SETTLE - loop_post.LOCK_HOLD - 2))
+    assert figures["phase_locked"] == 1
+    assert figures["density_error"] == pytest.approx(0.0)
+
+
+def test_pull_in_inside_the_hold_window_voids_the_figure():
+    figures = loop_post.analyse(*record(pull_in=SETTLE - 2))
+    assert figures["phase_locked"] == 0
+    assert figures["density_error"] == 1.0
 
 
 def test_density_error_follows_the_sign_of_vin():
