@@ -164,13 +164,14 @@ results table carries the sign-off figures.
      - ``make study-lock``.
    * - The test-mode pair and the pull-in strain CI.
      - major
-     - The filter presets to 0.46 vdd from the supply ramp, so the pull-in starts near the lock
-       point; every loop run's time limit is at least twice its measured wall time.
+     - The filter presets to 0.47 vdd from the supply ramp and slews about 3 mV a clock
+       (16 pF), so the pull-in ends within 105 clocks at every corner. The phaselock bench's
+       limit is twice its measured wall time; the loop bench's is not (``signoff/pending``).
      - CI wall time in the README.
    * - Hold droop errs the test-mode gain by droop/g.
      - minor
      - In hold the DN and offset switches are pulled off by -vtune of gate drive and the
-       offset sink is opened; 24 pF on the filter.
+       offset sink is opened; 16 pF on the filter.
      - ``hold`` bench prints ``droop_pct`` at every corner (an estimate from the operating
        point's leakage).
    * - Kit toggle flops flip with no clock, and the loop bench counted the flips as lock.

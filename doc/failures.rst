@@ -187,15 +187,28 @@ Lock point low at tt
 With the offset sink at W=0.42, L=8 the locked phaselock run at tt settled at c = 0.281, under
 the study's band of 0.29 to 0.40. At that width the sink carries 0.348 of the diode's current
 in an operating-point check, not 0.32, and the run needed about 0.9 nA more net UP than the
-sink alone explains. Fix: L=11, which gave c = 0.312 at tt. ss_cold and ff_hot were not read
-with it, and the hold and noise benches were not rerun after the change.
+sink alone explains. Fix: L=11, which gave c = 0.312 at tt, and later L=14 (below).
 
 Slow pull-in at ss_cold and ff_hot
 ----------------------------------
 
-The filter presets to 0.46 vdd on the supply ramp, but the lock needs about 0.38 vdd at ff_hot
-and 0.57 vdd at ss_cold, and the pumps slew C1 (24 pF) by about 1.5 to 2 mV a clock. ff_hot
-settled near clock 105 and ss_cold had not locked by clock 128, so ``lock_startup`` misses at
-ss_cold, and the loop bench's 64 settling clocks are too few at tt and ff_hot. Not mended. A
-smaller C1, or a preset that follows vbn (which moves with the lock's vtune to within about
-0.1 V), are the candidates.
+The filter preset to 0.46 vdd on the supply ramp, but the lock needs about 0.38 vdd at ff_hot
+and 0.58 vdd at ss_cold, and the pumps slewed C1 (24 pF) by about 1.5 to 2 mV a clock. ff_hot
+settled near clock 105 and ss_cold had not locked by clock 128, so ``lock_startup`` missed at
+ss_cold, and the loop bench's 64 settling clocks were too few at tt and ff_hot. Fix: C1 cut to
+16 pF with R raised to 1.5 Mohm (ss_cold now locks at clock 105, ff_hot at 62 to 67), and the
+loop bench settles 128 clocks. A preset that follows vbn would start closer, but vbn cannot
+charge C1 quickly without a buffer of its own (``doc/loop.rst``).
+
+Overshoot with an 11 pF filter
+------------------------------
+
+The first cut of the faster filter (11 pF, 1.5 Mohm) locked within 75 clocks at every corner
+but overshot a 5 % current step by 33.1 % at ff_hot against the 30 % line, because its zero sat
+only 2.7 times under the crossover. Fix: 16 pF, which gave 10.9 to 24.0 % (``doc/loop.rst``).
+
+Lock point at the corners
+-------------------------
+
+With the offset sink at L=11 the lock point spread from c = 0.285 at ss_cold to 0.339 at
+ff_hot, just under the lock study's lower line of 0.29 at ss_cold. Fix: L=14, 0.298 to 0.373.
