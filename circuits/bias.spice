@@ -37,12 +37,19 @@ xp_vbp4 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.7 l=4 as=3.683 ad=3.6
 xp_vbp5 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.7 l=4 as=3.683 ad=3.683 ps=25.98 pd=25.98
 
 * vcm replica
-* one 100 nA unit
-xp_vcm vcm vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.7 l=4 as=3.683 ad=3.683 ps=25.98 pd=25.98
-* 100 nA at ID/W 1.7e-8, pfet_01v8_lvt L=16, about half the pair's density. It holds vcm
-* high enough for the pair's ff_hot margin in a data half at full scale, while the tail keeps
-* 0.2 V and the input chopper 0.12 V of overdrive at ss_cold.
-xp_rep vss vss vcm vcm sky130_fd_pr__pfet_01v8_lvt w=6 l=16 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* A copy of one tail unit, the input pair and the sum-node diode in series, so that rs sits
+* where the tail's drain does. vcm then follows the PMOS threshold down and the NMOS threshold
+* up, which holds both the tail and the pair at the skewed corners (fs and sf), where a PMOS
+* diode to vss alone squeezed one or the other.
+* one 100 nA vbp unit, the tail's own device
+xp_vcm rs vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12.7 l=4 as=3.683 ad=3.683 ps=25.98 pd=25.98
+* the pair's device at its density (W/L 14/16 at 0.5 uA), well on its source like the pair's
+xp_rep vcm vcm rs rs sky130_fd_pr__pfet_01v8_lvt w=2.8 l=16 as=0.812 ad=0.812 ps=6.18 pd=6.18
+* the sum-node diode's device (nfet_01v8_lvt L=16) at 0.6 of its density, so vcm sits about
+* 35 mV under the sum nodes (0.58 V at tt) and the pair keeps about its own VSG across its
+* drain. W=0.64 balances the tail's 0.26 V at ss_cold against the pair's 0.15 V of margin at
+* fs_hot.
+xn_rep vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=16 as=0.1856 ad=0.1856 ps=1.86 pd=1.86
 
 * vcas leg
 * one vbp unit, 100 nA

@@ -7,7 +7,7 @@ xr_inp inp vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=271.3
 xr_inn inn vcm vss sky130_fd_pr__res_xhigh_po_0p35 l=271.3
 
 * input chopper
-* minimum switches for least charge injection; overdrive 0.12 V at vcm, ss_cold
+* minimum switches for least charge injection; overdrive 0.19 V at vcm, ss_cold
 xs_in1 inn chopb gp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs_in2 inp chopb gn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs_in3 inp chop gp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
