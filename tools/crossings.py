@@ -19,14 +19,16 @@ FIGURE = re.compile(r"([A-Za-z_]\w*)=([-+0-9.eE]+)")
 
 
 def figures_from_log(bench, corner):
-    """Every 'name = number' line of the run's log, where the summary line was cut short."""
-    log = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner / "run.log"
+    """Every 'name = number' line of the run's log and its post script's, where the summary
+    line was cut short."""
+    folder = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner
     found = {}
-    if log.is_file():
-        for line in log.read_text(errors="replace").splitlines():
-            match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                found[match.group(1)] = match.group(2)
+    for log in (folder / "run.log", folder / "post.log"):
+        if log.is_file():
+            for line in log.read_text(errors="replace").splitlines():
+                match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+                if match:
+                    found[match.group(1)] = match.group(2)
     return found
 
 
