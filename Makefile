@@ -45,7 +45,7 @@ study-lock:
 headroom:
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner; done
 
-# each block's shortest bench at the crossings of the ranges (not run by CI; doc/crossings.csv)
+# each block's shortest bench at the crossings of the ranges, two benches at a time (not run by CI; doc/crossings.csv)
 crossings:
 	$(PYTHON) -m tools.crossings
 

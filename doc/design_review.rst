@@ -30,11 +30,12 @@ First review
        pair's current density.
      - blocker
      - pfet_01v8_lvt only, wells on the sources, tail VDSsat at most 0.1 V.
-       The replica runs at about 1/4 of the pair's density, not 1/8: at 1/8
-       the pair kept only 23 mV of margin at ff_hot against its 50 mV line,
-       while at 1/4 the tail still has 0.24 V at ss_cold.
-     - ``headroom`` bench at tt, ss_cold and ff_hot (``doc/headroom.rst``);
-       ``loop_density`` at ss_cold.
+       A replica below the pair's density held ss and ff but not the skewed
+       crossings, so vcm now comes from a series replica of a tail unit, the
+       pair's device at its density and an NMOS diode like the sum-node diode:
+       the tail keeps 0.26 V at ss_cold and 0.27 V at sf_cold.
+     - ``headroom`` bench at tt, ss_cold and ff_hot (``doc/headroom.rst``) and
+       at the crossings (``doc/crossings.rst``); ``loop_density`` at ss_cold.
    * - Unchopped mirrors alone break the 6 uVrms noise row.
      - blocker
      - The output chopper sits at the mirror drains under the cascodes, so the
@@ -199,9 +200,10 @@ results table carries the sign-off figures.
    * - The sum-node diode starves at ss_cold near full scale, and the pair leaves saturation
        at ff_hot.
      - major
-     - 140 nA bleed of unit devices; replica at half the pair's density, wider mirrors.
-     - ``headroom`` bench: 65.7 nA at ss_cold, pair margin 70 mV at ff_hot
-       (``doc/headroom.rst``).
+     - 140 nA bleed of unit devices, wider mirrors, and the series vcm replica, which keeps
+       the pair near its own VSG across source and drain.
+     - ``headroom`` bench: 71.3 nA at ss_cold, pair margin 202 mV at ff_hot
+       (``doc/headroom.rst``); 68.8 nA at sf_cold and 145 mV at fs_hot (``doc/crossings.rst``).
    * - The RZ enable starts each data half on the previous steering.
      - minor
      - The enable comes from a kit flop on CLK whose clock is four buffers late and whose

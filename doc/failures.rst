@@ -174,12 +174,18 @@ Layout
 * met4.5b: a plate wider than 3 um needs 0.4 um to the shield. Fix: 0.4 um and a 2.7 um row gap.
 * The pair bench's mirror delivered 0.98 uA for 1.10 uA in. Fix: a wide-swing mirror.
 
-Crossings (open)
-----------------
+Tail and pair at the skewed crossings
+-------------------------------------
 
-``make crossings`` found two cases outside the locked corners: at fs_hot (fs, 1.98 V, 70 C) the
-pair leaves saturation by 81 mV and input_noise reads 8.66 uVrms, and at sf_cold (sf, 1.62 V,
-0 C) the tail keeps only 103 mV against its 150 mV line. Both stand in ``signoff/pending``.
+``make crossings`` found two cases outside the locked corners. At fs_hot (fs, 1.98 V, 70 C) the
+pair left saturation by 81 mV, its gm fell so that full scale grew to 41.7 mV, and input_noise
+read 8.66 uVrms. At sf_cold (sf, 1.62 V, 0 C) the tail kept 103 mV against its 150 mV line,
+its current fell to 0.90 uA, and the DAC-side sum-node diode carried 39.5 nA in the data half
+at 20 mV. Cause: vcm came from a PMOS diode to vss, so the PMOS threshold entered vcm and the
+pair's VSG with the same sign, while the sum node follows the NMOS. Fix: vcm from a series
+replica of a tail unit, the pair's device at its density and an NMOS diode like the sum-node
+diode (``doc/headroom.rst``). fs_hot now keeps 145 mV of pair margin and 5.73 uVrms, and
+sf_cold 273 mV of tail and 68.8 nA in the diode.
 
 Lock point low at tt
 --------------------

@@ -5,10 +5,14 @@ The Gm stage is a stack between vdda and vss. On the input side it is the pfet_0
 the pfet_01v8_lvt pair and the NMOS mirror diode at the sum node, with the bleed and DAC sinks
 on the same node. On the output side the mirror output and the lock sink share the drain node
 under the output chopper and the NMOS cascode, which feeds the oscillator's timing node. The
-input sits at vcm, which the bias cell takes from a diode-connected pfet_01v8_lvt replica. The
-replica tracks the pair's threshold, so vcm is high at ss_cold (where the tail is squeezed) and
-low at ff_hot (where the pair is squeezed against the mirror diode's VGS). These two cases set
-the sizes.
+input sits at vcm, which the bias cell takes from a replica of one input branch: a tail unit
+on vbp, a diode-connected pfet_01v8_lvt at the pair's current density with its well on its
+source, and an nfet_01v8_lvt diode like the sum-node diode, all in series at 100 nA. vcm is the
+PMOS replica's gate and drain, and it sits at the NMOS diode's VGS, about 35 mV under the sum
+nodes. The pair then keeps about its own VSG across source and drain whatever the NMOS does,
+and the tail gets vdda less one NMOS VGS and one PMOS VSG. The tail is tightest at 1.62 V with
+slow PMOS (ss_cold, sf_cold) and the pair with fast PMOS at 70 C (ff_hot, fs_hot), and the PMOS
+spread no longer counts twice.
 
 The testbench solves seven copies of bias, gm_stage and dac in one operating point, each in its
 own DC state, and two more copies in the zero state with vtune driven to 1.0 V and 0.3 V,
@@ -52,45 +56,47 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/frontend.toml headroom --corner CORNER`` for
-CORNER in tt, ss_cold and ff_hot.
+CORNER in tt, ss_cold and ff_hot, on commit 1542924. The same lines at the crossings of the
+ranges, where sf_cold is the tail's and the diode's worst case and fs_hot the pair's, are in
+``doc/crossings.rst``.
 
 ===============================  =======  =======  =======  ====
 Figure                           tt       ss_cold  ff_hot   Unit
 ===============================  =======  =======  =======  ====
-vcm                              0.560    0.683    0.411    V
+vcm                              0.584    0.619    0.543    V
 vbn                              0.934    0.970    0.900    V
 vcas                             1.043    1.072    1.020    V
 Mirror output drain, zero state  0.473    0.461    0.499    V
 vtune at 0.38 uA                 0.816    0.855    0.776    V
 Timing node                      0.93     0.75     1.11     V
-Tail current                     1.022    0.954    1.080    uA
-Mirror output, zero state        0.262    0.226    0.293    uA
+Tail current                     1.020    0.967    1.069    uA
+Mirror output, zero state        0.261    0.232    0.288    uA
 Bleed, a side                    139.1    139.7    138.2    nA
 DAC unit                         107.6    108.2    106.8    nA
-Cascode current, highest         1.110    1.072    1.145    uA
+Cascode current, highest         1.109    1.078    1.141    uA
 Lock sink at vtune = 1.0 V       1.021    0.872    1.150    uA
 Lock sink at vtune = 0.3 V       0.00004  0.00001  0.0003   uA
-Tail VSD                         0.616    0.199    1.081    V
+Tail VSD                         0.592    0.262    0.951    V
 Tail VDSsat                      0.053    0.047    0.062    V
-Pair margin                      0.357    0.592    0.070    V
-Sum-node diode, DAC side         104.5    65.7     143.8    nA
-Input chopper overdrive          0.551    0.118    1.030    V
-Output chopper overdrive         0.625    0.338    0.912    V
+Pair margin                      0.381    0.527    0.202    V
+Sum-node diode, DAC side         103.5    71.3     136.0    nA
+Input chopper overdrive          0.525    0.189    0.885    V
+Output chopper overdrive         0.624    0.339    0.911    V
 Output chopper drop              2.6      4.4      2.0      mV
 Lock sink margin                 0.091    0.088    0.092    V
-Mirror output margin             0.236    0.242    0.235    V
-Cascode margin                   0.367    0.203    0.513    V
-Bleed sink margin                0.190    0.206    0.150    V
-DAC sink margin                  0.187    0.204    0.148    V
+Mirror output margin             0.236    0.240    0.236    V
+Cascode margin                   0.367    0.204    0.513    V
+Bleed sink margin                0.189    0.211    0.145    V
+DAC sink margin                  0.187    0.208    0.143    V
 ===============================  =======  =======  =======  ====
 
 Every requirement holds at the three corners. The tightest are the input chopper at ss_cold
-(118 mV against 100 mV), the pair at ff_hot (70 mV against 50 mV, in state datan) and the
-sum-node diode at ss_cold (66 nA against 50 nA, also datan). The lock sinks are tightest at
-the top of their range (about 90 mV at 0.8 uA) and the cascodes at the bottom (0.20 V at
-ss_cold). Between 0.3 V and 1.0 V of vtune the lock sinks cover 0.2 to 0.8 uA a side at every
-corner, with least room at ss_cold (0.87 uA at 1.0 V). The supply and temperature crossings (slow and hot, fast and cold at low supply)
-were not run.
+(189 mV against 100 mV), the pair at ff_hot (202 mV against 50 mV, in state datan) and the
+sum-node diode at ss_cold (71 nA against 50 nA, also datan). The tail keeps 262 mV at ss_cold,
+which holds its current within 5 % of tt, and the DAC-side diode's current follows the tail's.
+The lock sinks are tightest at the top of their range (about 90 mV at 0.8 uA) and the cascodes
+at the bottom (0.20 V at ss_cold). Between 0.3 V and 1.0 V of vtune the lock sinks cover 0.2
+to 0.8 uA a side at every corner, with least room at ss_cold (0.87 uA at 1.0 V).
 
 Gain over corners
 -----------------
@@ -104,23 +110,32 @@ zero state.
 ==================  =======  =======  =======  ====
 Figure              tt       ss_cold  ff_hot   Unit
 ==================  =======  =======  =======  ====
-I_D                 215.3    216.4    213.6    nA
-gm at +-20 mV       5.19     5.49     4.63     uS
-gm/I_D              24.1     25.4     21.7     1/V
-I_D/(2 gm)          20.7     19.7     23.1     mV
+I_D                 215.3    216.5    213.6    nA
+gm at +-20 mV       5.18     5.54     4.72     uS
+gm/I_D              24.1     25.6     22.1     1/V
+I_D/(2 gm)          20.8     19.5     22.6     mV
 ==================  =======  =======  =======  ====
 
-gm/I_D moves by +5.2 % at ss_cold and -10.2 % at ff_hot from tt. I_D alone moves by +0.5 %
+gm/I_D moves by +6.3 % at ss_cold and -8.3 % at ff_hot from tt. I_D alone moves by +0.6 %
 and -0.8 %, against -6 % to +8 % when one W = 0.55 diode fed a stack of W = 0.95 devices.
 
 Design notes
 ------------
 
-The replica runs at about half the pair's current density (W = 6, L = 16). It was 1/4 before
-the data-half states were added to the testbench. At 1/4 the pair margin at ff_hot fell to
--6 mV in state datan, where the far diode carries the pair's current less the bleed, with no
-DAC, and costs the pair about 60 mV of margin against the zero state. Half density and mirror devices
-widened from 0.84 to 1.05 um bring it to 70 mV, and the tail still has 0.2 V at ss_cold.
+The first replica was a pfet_01v8_lvt diode from vcm to vss, fed by one vbp unit and run
+below the pair's density (1/4, then 1/2 once the data-half states showed the pair at -6 mV of
+margin at ff_hot). That holds ss and ff, but it puts the PMOS threshold into vcm with the same
+sign as into the pair's VSG, so the PMOS spread counts twice against the tail and the pair,
+while the sum node follows the NMOS. At the skewed crossings the two move apart: at fs, 1.98 V,
+70 C the pair lost saturation by 81 mV, and at sf, 1.62 V, 0 C the tail kept 103 mV
+(``doc/failures.rst``). The series replica takes the PMOS threshold out of the pair's share
+and the NMOS threshold out of the tail's. The NMOS diode's width sets where vcm sits between
+the two lines. At W = 0.42 the tail kept 0.21 V at ss_cold and the pair 0.20 V at fs_hot, at
+W = 0.84 0.29 V and 0.12 V, and W = 0.64 gives 0.26 V and 0.15 V.
+
+A replica of tail and pair under a PMOS diode from vdda (vcm at vdda less two VSG) also fixes
+the tail's share, but vcm then follows the supply. At fs_hot it reached 1.39 V, where the input
+chopper's NMOS switches no longer turn on (overdrive -0.23 V).
 
 The bleed is 140 nA (two strings of seven unit devices). At 200 nA a loop run at ss_cold left
 the DAC-side diode with 5 nA in a data half at 20 mV, and its pole grew past half a clock

@@ -18,24 +18,25 @@ state.
 Results
 -------
 
-The figures come from ``signoff sim signoff/frontend.toml noise --corner CORNER``. Groups
-under 0.01 uVrms (tail, bias, vbn diode, the vtune diode, supply) are left out.
+The figures come from ``signoff sim signoff/frontend.toml noise --corner CORNER`` on commit
+1542924. Groups under 0.01 uVrms (tail, bias, vbn diode, the vtune diode, supply) are left
+out. The crossings are in ``doc/crossings.rst``, where fs_hot reads 5.73 uVrms.
 
 ===================  =======  =======  =======  ======
 Group                tt       ss_cold  ff_hot   Budget
 ===================  =======  =======  =======  ======
 source, thermal      0.58     0.55     0.62     0.6
-pair, thermal        2.27     2.09     2.55
-pair, 1/f            0.20     0.19     0.19
-input switches       0.32     0.62     0.26
-mirrors, thermal     3.35     2.91     4.05
-mirrors, 1/f         0.51     0.44     0.60
+pair, thermal        2.28     2.08     2.58
+pair, 1/f            0.20     0.19     0.20
+input switches       0.32     0.50     0.28
+mirrors, thermal     3.35     2.91     4.00
+mirrors, 1/f         0.51     0.44     0.58
 bleed, thermal       0.85     0.77     0.98     1.2
-lock sinks, thermal  2.09     1.88     2.48     1.5
-lock sinks, 1/f      0.78     0.77     0.82
-DAC, thermal         0.73     0.67     0.84     1.2
+lock sinks, thermal  2.09     1.86     2.44     1.5
+lock sinks, 1/f      0.78     0.77     0.81
+DAC, thermal         0.73     0.66     0.84     1.2
 cascodes, 1/f        0.10     0.09     0.11
-noise_uvrms          4.84     4.35     5.68     6 (row)
+noise_uvrms          4.84     4.32     5.64     6 (row)
 ===================  =======  =======  =======  ======
 
 All values are uVrms over 1 Hz to 1 kHz. The row holds at the three corners, with ff_hot the
@@ -62,9 +63,9 @@ so it is already counted in the zero-half figure.
 ==================================  =======  =======  =======  ======
 Figure                              tt       ss_cold  ff_hot   Budget
 ==================================  =======  =======  =======  ======
-data_reference_flicker_uvrms        1.76     1.76     1.80
-data_dac_flicker_uvrms              0.83     0.83     0.86
-dac_reference_uvrms (-4 dBFS)       0.435    0.434    0.445    1.0
+data_reference_flicker_uvrms        1.77     1.75     1.80
+data_dac_flicker_uvrms              0.83     0.82     0.85
+dac_reference_uvrms (-4 dBFS)       0.436    0.431    0.444    1.0
 ==================================  =======  =======  =======  ======
 
 The first two are unscaled. At full scale the factor is 0.5, so together they would give
