@@ -38,21 +38,22 @@ The locked corners are tt, ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_ho
      - typical
 
 ``make crossings`` runs each block's shortest bench once at each crossing (headroom for bias,
-gm_stage and dac; noise; hold for phase_lock; oscillator for the pair) and writes every figure
-to ``doc/crossings.csv``, which it generates. CI does not run it. The flop bench, the retimer's
-shortest, costs about 10 CPU-minutes a corner and was not run at the crossings.
+gm_stage and dac; noise; hold for phase_lock; oscillator for the pair; flops for the retimer)
+and writes every figure to ``doc/crossings.csv``, which it generates. It runs two benches at a
+time and starts the flop bench first, which costs about 5 CPU-minutes a corner. CI does not run
+it.
 
 Results
 -------
 
-From ``make crossings`` on the schematic of every block except the oscillator pair, which is
-extracted. input_noise comes from ``signoff sim crossings/crossings.toml noise --corner X`` on
-the same circuits.
+From ``make crossings`` on commit 64d5856, 2026-12-22 (36 minutes of wall time and 51
+CPU-minutes), on the schematic of every block except the oscillator pair, which is extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - vcm (V)
      - Tail VSD (V)
      - Pair margin (V)
      - DAC-side diode, data half at 20 mV (nA)
@@ -60,67 +61,78 @@ the same circuits.
      - input_noise (uVrms)
      - Droop (% of f0)
      - Oscillator: nonlinearity (%), f0/fs, dead time (ns)
+     - toggle_faults
    * - ss_cold_high
-     - 0.553
-     - 0.589
-     - 87.6
+     - 0.622
+     - 0.615
+     - 0.525
+     - 90.6
      - 19.0
-     - 4.26
+     - 4.25
      - 0.0003
      - 0.54, 0.83, 25.6
+     - 0
    * - ff_hot_low
-     - 0.726
-     - 0.072
-     - 129.4
-     - 23.5
-     - 5.73
+     - 0.541
+     - 0.597
+     - 0.204
+     - 121.6
+     - 23.1
+     - 5.70
      - 0.023
-     - 1.04, 1.00, 33.5
+     - 1.05, 1.00, 33.5
+     - 0
    * - ss_rc_low
-     - 0.199
-     - 0.592
-     - 65.8
-     - 19.7
-     - 4.36
+     - 0.619
+     - 0.262
+     - 0.527
+     - 71.4
+     - 19.6
+     - 4.33
      - 0.0003
-     - 0.69, 0.88, 54.9
+     - 0.68, 0.88, 54.9
+     - 0
    * - ff_rc_high
-     - 1.081
-     - 0.070
-     - 143.7
-     - 23.0
-     - 5.67
+     - 0.543
+     - 0.951
+     - 0.202
+     - 135.9
+     - 22.6
+     - 5.63
      - 0.017
      - 0.88, 0.94, 20.8
+     - 0
    * - sf_cold
-     - 0.103
-     - 0.762
-     - 39.5
-     - 20.0
-     - 4.37
-     - 0.0003
-     - 0.92, 0.80, 41.9
+     - 0.559
+     - 0.273
+     - 0.578
+     - 68.8
+     - 19.1
+     - 4.27
+     - 0.00029
+     - 0.89, 0.80, 41.9
+     - 0
    * - fs_hot
-     - 1.172
-     - -0.081
-     - 207.6
-     - 41.7
-     - 8.66
-     - 0.020
-     - 0.67, 1.03, 29.9
+     - 0.605
+     - 0.941
+     - 0.145
+     - 142.6
+     - 23.4
+     - 5.73
+     - 0.02
+     - 0.68, 1.03, 29.9
+     - 0
 
-The oscillator stays linear, its dead time stays under the 100 ns the quantizer study allows,
-and its f0 stays within the lock's range at every crossing. The pulse edge into the toggle flop
-is at most 0.41 ns.
+Every line of the headroom bench holds at every crossing (tail VSD at least 150 mV, pair margin
+at least 50 mV, the DAC-side diode at least 50 nA, chopper overdrive at least 100 mV), and
+input_noise stays under 6 uVrms. The tightest are the tail at ss_rc_low (262 mV), the pair at
+fs_hot (145 mV) and the diode at sf_cold (68.8 nA). The oscillator stays linear, its dead time
+stays under the 100 ns the quantizer study allows, and its f0 stays within the lock's range at
+every crossing. The retimer's kit flops made no false or missed toggle at any crossing over the
+bench's 24 clocks.
 
-Two crossings break the design, and both stand in ``signoff/pending``:
-
-* fs_hot: with fast PMOS and slow NMOS at 1.98 V and 70 C the pair leaves saturation by 81 mV,
-  its gm falls, full scale grows to 41.7 mV and input_noise reads 8.66 uVrms against 6.
-* sf_cold: with slow PMOS and fast NMOS at 1.62 V and 0 C the tail keeps 103 mV against its
-  150 mV line, and the DAC-side sum-node diode carries 39.5 nA in the data half at 20 mV
-  against 50 nA.
-
-Neither is mended yet. Both come from the vcm replica and the mirror diodes tracking different
-device types, so the likely fix is a replica whose density follows the pair's across the
-skewed corners.
+The first run of ``make crossings`` found two crossings that broke the design. At fs_hot the
+pair left saturation by 81 mV, full scale grew to 41.7 mV and input_noise read 8.66 uVrms, and
+at sf_cold the tail kept 103 mV and the DAC-side diode 39.5 nA. vcm came from a PMOS diode to
+vss, which follows the PMOS threshold, while the sum nodes follow the NMOS. The series replica
+of ``doc/headroom.rst`` mended both (``doc/failures.rst``).
