@@ -40,7 +40,7 @@ The locked corners are tt, ss_cold (ss, 1.62 V, 0 C, high res and cap) and ff_ho
 ``make crossings`` runs each block's shortest bench once at each crossing (headroom for bias,
 gm_stage and dac; noise; hold for phase_lock; oscillator for the pair; flops for the retimer)
 and writes every figure to ``doc/crossings.csv``, which it generates. It runs two benches at a
-time and starts the flop bench first, which costs about 5 CPU-minutes a corner. CI does not run
+time and starts the flop bench first, which costs 5 to 15 CPU-minutes a corner. CI does not run
 it.
 
 Results
