@@ -128,7 +128,7 @@ xtogglen pulsen togglenn 0 0 vddd vddd togglen togglenn sky130_fd_sc_hd__dfxbp_1
 
 .control
 option method=gear reltol=1e-4 chgtol=1e-16
-save v(ctrlp) v(ctrln) i(vammeterp) i(vammetern)
+save v(ctrlp) v(ctrln) v(vddapair) i(vammeterp) i(vammetern)
 tran 20n $&tend 0 20n
 
 let starts = vector(11)
@@ -181,20 +181,33 @@ let currentp = vector(11)
 let currentn = vector(11)
 
 * frequency and current of each window over its counted periods
-* Periods are timed where the ramp crosses 0.45 V below the supply, since a linear ramp
-* interpolates exactly across the coarse step while the sub-ns pulse edges do not.
-* The ammeters are averaged over the same whole periods. A crossing past the window's end
-* leaves a negative spare time, which the post script refuses.
-let midramp = supply - 0.45
+* Periods are timed where the ramp is 0.45 V deep, since a linear ramp interpolates exactly
+* across the coarse step while the sub-ns pulse edges do not. The depth is taken from the pair's
+* own vdda, the capacitor's bottom plate: a reset of one oscillator dips vdda through its 10 ohm
+* feed and the other ramp follows the dip, which a level fixed to ground counted as an extra
+* crossing. For the same reason a crossing only counts after the ramp has been reset to within
+* 0.2 V of vdda. The ammeters are averaged over the same whole periods. A crossing past the
+* window's end leaves a negative spare time, which the post script refuses.
+let depthp = v(vddapair) - v(ctrlp)
+let depthn = v(vddapair) - v(ctrln)
 let index = 0
 while index < 11
   let settled = starts[index] + settles[index]*periods[index]
   let count = counts[index]
-  let last = count + 1
-  meas tran firstp when v(ctrlp)=$&midramp fall=1 td=$&settled
-  meas tran lastp when v(ctrlp)=$&midramp fall=$&last td=$&settled
-  meas tran firstn when v(ctrln)=$&midramp fall=1 td=$&settled
-  meas tran lastn when v(ctrln)=$&midramp fall=$&last td=$&settled
+  meas tran firstp when depthp=0.45 rise=1 td=$&settled
+  meas tran firstn when depthn=0.45 rise=1 td=$&settled
+  let lastp = firstp
+  let lastn = firstn
+  let step = 0
+  while step < count
+    meas tran resetp when depthp=0.2 fall=1 td=$&lastp
+    meas tran crossp when depthp=0.45 rise=1 td=$&resetp
+    meas tran resetn when depthn=0.2 fall=1 td=$&lastn
+    meas tran crossn when depthn=0.45 rise=1 td=$&resetn
+    let lastp = crossp
+    let lastn = crossn
+    let step = step + 1
+  end
   meas tran meanp avg i(vammeterp) from=$&firstp to=$&lastp
   meas tran meann avg i(vammetern) from=$&firstn to=$&lastn
   let frequencyp[index] = count/(lastp - firstp)
