@@ -40,9 +40,11 @@ xlatch trip fire vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.12
 xclear trip clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * full-swing pulse stage, three inverters after the comparator so the clock edge is sharp
-* fire and armed are minimum size with light loads
-xfirep fire trip vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xfiren fire trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+* fire inverter at W=1, L=1. Its threshold decides when the slowly rising trip node counts as
+* tripped, and the kit's Vt spread of a minimum nfet (about 56 mV) moved the period by 0.1 %.
+xfirep fire trip vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfiren fire trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* armed is minimum size with a light load
 xarmedp armed fire vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xarmedn armed fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 * reset gate driver, four times minimum for the 8 um switch gate

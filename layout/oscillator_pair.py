@@ -170,7 +170,7 @@ ROWS = [
                      "ctrl", "tripdrain", "ctrl", "vdda", "ctrl", "tripdrain", "ctrl", "vdda"]),
             (1, 0.5, ["trip", "vss", "tripdrain"]),
             (0.42, 0.5, ["trip", "fire", "vdda"]),
-            (0.42, 0.15, ["fire", "trip", "vdda"]),
+            (1, 1, ["fire", "trip", "vdda"]),
             (0.42, 0.15, ["armed", "fire", "vdda"]),
             (1.68, 0.15, ["resetb", "armed", "vdda"]),
             (0.84, 0.15, ["pulse", "resetb", "vdda"]),
@@ -185,7 +185,7 @@ ROWS = [
         "devices": [
             (0.55, 16, ["trip", "vbn", None, "vbn", "vss"]),
             (0.42, 0.15, ["trip", "clear", "vss"]),
-            (0.42, 0.15, ["fire", "trip", "vss"]),
+            (1, 1, ["fire", "trip", "vss"]),
             (0.42, 0.15, ["armed", "fire", "vss"]),
             (1.68, 0.15, ["resetb", "armed", "vss"]),
             (0.42, 0.15, ["pulse", "resetb", "vss"]),
