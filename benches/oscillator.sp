@@ -116,10 +116,12 @@ vtune vtune 0 pwl(0 {level1}
 vammeterp outp ctrlp 0
 vammetern outn ctrln 0
 
-* pair, both ramps from the supply
+* pair, P's ramp from the supply and N's from half the trip depth
 * A free operating point can sit on the comparator's balance point, which held both
-* oscillators still for 23 us at ff_hot.
-.ic v(ctrlp)={vdd} v(ctrln)={vdd}
+* oscillators still for 23 us at ff_hot. N starts half a period ahead, as the loop holds the
+* pair at zero input. Trips less than about 100 ns apart pull both periods by up to 0.07 %,
+* and from an in-phase start a well-matched pair stayed that close for the whole sweep.
+.ic v(ctrlp)={vdd} v(ctrln)={vdd-0.44}
 xpair ctrlp ctrln pulsep pulsen vbn vddapair 0 oscillator_pair
 
 * toggle flops on vddd, as in the retimer
