@@ -199,3 +199,25 @@ settled near clock 105 and ss_cold had not locked by clock 128, so ``lock_startu
 ss_cold, and the loop bench's 64 settling clocks are too few at tt and ff_hot. Not mended. A
 smaller C1, or a preset that follows vbn (which moves with the lock's vtune to within about
 0.1 V), are the candidates.
+
+Oscillator mismatch on the drawn core
+-------------------------------------
+
+On the extracted core the band of mean +- 3 sigma of ``oscillator_mismatch`` reached -52 and
++42 % at tt, against -0.210 to +0.203 % on the schematic. Three causes were found (relaxation
+oscillator document, Matching, Drawn core):
+
+* The testbench timed the ramp against a level fixed to ground. A reset of one oscillator dips
+  the pair's vdda by about 1.4 mV through the 10 ohm feed, the other ramp follows, and near the
+  level that dip read as an extra crossing (one sample at -50 %). Fix: the depth is taken from
+  the pair's vdda, and a crossing counts only after a reset.
+* The trip node of the drawn core carries about 35 fF of wiring, so it rises slowly, and the
+  minimum fire inverter's threshold (Vt sigma about 55 mV for a W=0.42, L=0.15 nfet in the kit)
+  set the period: its share of sigma was 0.092 % per oscillator, against 0.017 % on the schematic.
+  Fix: the fire inverter at W=1, L=1, which gave a band of -0.360 to +0.255 %.
+* Both ramps started at the supply, so the oscillators ran nearly in phase, where trips less than
+  about 100 ns apart pull both periods by up to 0.07 %. Fix: N starts half a period ahead, as in
+  the loop at zero input, which gave 3 sigma = 0.244 % about a mean of -0.047 %.
+
+Open: the band still reaches -0.290 %, so the row stays in ``signoff/pending``. The trip device
+is three quarters of the remaining variance.

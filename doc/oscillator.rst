@@ -53,11 +53,13 @@ at ss_cold and 0.79 V at ff_hot. The trip point is measured from vdda, so f0 mov
 the supply.
 
 A weak PMOS latch (W=0.42, L=0.5) from ``fire`` back to the trip node makes the decision
-regenerative. Three inverters follow (``fire``, ``armed``, ``resetb``). ``resetb`` drives the
-reset switch (pfet_01v8, W=8, L=0.15) through a driver four times minimum, and the pulse driver
-is not starved because the kit DFF accepts at most 1.5 ns of clock transition. An L=4 inverter
-pair sets the reset width (about 12 ns at tt), after which ``clear`` pulls the trip node down
-against the latch.
+regenerative. Three inverters follow (``fire``, ``armed``, ``resetb``). The first, which reads
+the trip node, is W=1, L=1 on both sides rather than minimum size, because its threshold
+decides when the slowly rising trip node of the drawn core counts as tripped (see Matching).
+``resetb`` drives the reset switch (pfet_01v8, W=8, L=0.15) through a driver four times minimum,
+and the pulse driver is not starved because the kit DFF accepts at most 1.5 ns of clock
+transition. An L=4 inverter pair sets the reset width (about 12 ns at tt), after which ``clear``
+pulls the trip node down against the latch.
 
 Matching
 --------
@@ -130,6 +132,173 @@ each trip puts on the shared vbn while the other oscillator is on its ramp. The 
 quarter of the 0.08 % target and adds about 2 % to a sigma of 0.1 % in quadrature, so the
 testbench uses reltol = 1e-4 and chgtol = 1e-16, the cheapest setting tried.
 
+Drawn core
+~~~~~~~~~~
+
+``oscillator_mismatch`` simulates the extracted core (the ``[[cell]]`` entry of oscillator_pair
+in ``signoff/frontend.toml``), and there it first missed for three separate reasons. The runs
+below are ``signoff sim signoff/frontend.toml oscillator --corner tt --samples 10 -j 2`` after
+``make layout``, with the schematic run adding ``--schematic`` and ``-j 1``, all on 2026-12-22.
+signoff judges the band of mean +- 3 sigma, with sigma over the ten samples.
+
+.. list-table:: mismatch_pct (%) of the ten samples at tt
+   :header-rows: 1
+
+   * - Run
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - mean +- 3 sigma
+   * - A: schematic, 84e93f9
+     - 0.036
+     - -0.090
+     - -0.087
+     - 0.026
+     - 0.005
+     - -0.104
+     - -0.017
+     - 0.082
+     - 0.071
+     - 0.046
+     - -0.210 to 0.203
+   * - B: drawn, 84e93f9
+     - 0.030
+     - 0.132
+     - 0.017
+     - -0.252
+     - -0.157
+     - 0.260
+     - 0.341
+     - -50.007
+     - -0.371
+     - -0.004
+     - -52.4 to 42.4
+   * - C: drawn, 33b106a
+     - -0.224
+     - -0.017
+     - -0.096
+     - -0.135
+     - -0.158
+     - -0.032
+     - 0.090
+     - -0.062
+     - 0.029
+     - 0.076
+     - -0.360 to 0.255
+   * - D: drawn, daeb18c
+     - -0.123
+     - 0.007
+     - -0.098
+     - -0.152
+     - -0.085
+     - 0.004
+     - -0.025
+     - -0.095
+     - 0.127
+     - -0.027
+     - -0.290 to 0.197
+
+The sample numbers are seeds, and each change of the drawn core renumbers its devices, so the
+same seed draws other values in runs B, C and D. CPU (user time of the whole command) was
+1816 s for A, 1606 s for B, 1862 s for C and 1997 s for D.
+
+**Extra crossings.** Run B timed each period where ``ctrl`` crossed a level fixed at 0.45 V under
+the supply. A reset of one oscillator dips the pair's vdda through the testbench's 10 ohm feed
+(1.4 mV in sample 8), and the other ramp, whose capacitor sits on vdda, dips with it. When that
+ramp was within the dip of the level, it crossed three times, and the window counted one period
+too many: in sample 8, N read 956 kHz instead of 478 kHz at the fifth level, and the cubic at
+0.65 uA turned that into -50 %. The earlier figures of 7.8 % and of -52 to +42 % (CI, 5191109)
+fit the same pattern, but those runs were not examined. The testbench now takes the depth from the pair's vdda pin and counts a crossing
+only after a reset (Testbench). Sample 8 of run B, rerun with that measurement, reads -0.022 %.
+
+**Fire inverter.** The other nine samples of run B spread three times wider than run A. We found
+the cause with gate offsets: a scratch deck (not kept) drove the extracted pair from ideal
+0.65 uA sinks, with the bias block on vbn and N half a period away, put 5 mV in series with the
+gates of one group of P's devices at a time, and timed four of P's periods against the nominal
+run. Multiplied by each group's Vt sigma in the kit, this gives the budget below. The kit's
+nfet_01v8 scales its whole Vt shift with W and L, by 4.1 at W=0.42, L=0.15, so a minimum nfet
+has a mismatch sigma of about 55 mV, against 13 mV from its area alone.
+
+.. list-table:: Period sensitivity and share of sigma, one oscillator, tt
+   :header-rows: 1
+
+   * - Devices
+     - Vt sigma (mV)
+     - Drawn, minimum fire inverter (%/mV)
+     - Share (%)
+     - Drawn, fire inverter W=1, L=1 (%/mV)
+     - Share (%)
+   * - trip device, eight fingers
+     - 0.37
+     - 0.123
+     - 0.045
+     - 0.122
+     - 0.045
+   * - fire inverter nfet
+     - 55 before, 4.5 after
+     - 0.0017
+     - 0.092
+     - 0.0023
+     - 0.010
+   * - sink, four units
+     - 0.80
+     - 0.015
+     - 0.012
+     - 0.015
+     - 0.012
+   * - fire inverter pfet
+     - 23 before, 5.9 after
+     - 0.0005
+     - 0.011
+     - below 0.0001
+     - below 0.001
+   * - all FETs and the MIM units
+     -
+     -
+     - 0.105
+     -
+     - 0.052
+
+On the schematic the fire nfet moves the period by only 0.0003 %/mV (0.017 % of sigma), and
+the trip device by 0.129 %/mV. In the drawn core the trip node carries about 35 fF of wiring,
+because its tracks cross all three device rows to the strap, against a few fF of device
+capacitance in the schematic. Once the trip device outruns the sink, the node rises slowly, and
+the fire inverter's threshold decides when the oscillator has tripped. With the minimum
+inverter the budget gives sigma(fP - fN)/f0 = 0.149 %. For sample 9 of run B the drawn Vt
+values predict -0.33 % against -0.37 % simulated, most of it from the two fire nfets (P +71 mV,
+N -115 mV). With the fire inverter at W=1, L=1 the budget gives 0.073 %, close to the
+schematic, and the trip device is again three quarters of the variance. The larger inverter
+adds about 0.5 % to the period at 0.65 uA (f0/fs 0.892 against 0.896).
+
+**Phase of the two oscillators.** Run C still spread a little wider than the budget. The
+testbench started both ramps at the supply, so the two oscillators ran nearly in phase, and a
+pair whose frequencies matched well stayed that way through the whole sweep. With nominal
+devices and ideal equal currents, the periods were 2.1886 us with the trips half a period
+apart, 2.1871 us in phase (-0.071 %), 2.1876 us about 25 ns apart and 2.1890 us about 75 ns
+apart, and 2.1886 us again from about 250 ns apart. Trips that close therefore pull both
+oscillators. In the loop at zero input the two sit about half a period apart, which is where the
+offset that this row bounds arises, so the testbench now starts N half a period ahead. Sample 8
+of run C started that way read -0.095 % against -0.062 %. How strongly close trips pull the
+pair near full scale, where the loop holds them close in phase, has not been studied.
+
+Run D is the testbench and core as they stand. Its sigma is 0.081 %, so 3 sigma about the mean
+is 0.244 %, under the row's 0.25 % (run C: 0.307 %). Its mean is -0.047 %, and the two ends of
+the band are -0.290 % and +0.197 %. The row has only a maximum, so signoff reports the
+negative end as meeting it by its sign alone and calls the row not measured. Counted with its
+mean, the band of run D is therefore 0.04 % too wide on N's side, and the row stays open. The
+mean comes from the draws rather than from the layout: the budget above, applied to the Vt
+values that samples 1 to 9 drew, predicts a mean of -0.060 % and a sigma of 0.073 %, and the
+nominal core reads -0.006 %. Between the prediction and run D the samples differ by 0.030 %
+rms, which holds the MIM units, the testbench floor (about 0.02 %) and the pull of close trips
+where the gm_stage's current mismatch makes the pair drift through them.
+
 Testbench
 ---------
 
@@ -159,10 +328,12 @@ three periods pass, since the gm_stage outputs drift for about 15 us after the o
 In the other windows the first whole period after a step is already within 1e-4 of its settled
 f/I, so timing starts at the first crossing after the step. The four windows around 0.65 uA
 time two periods each and the other seven one, since one period is resolved to about 3e-5 and
-``nonlinearity_pct`` needs far less. Periods are timed where ``ctrl`` falls through
-vdda - 0.45 V. The ramp is linear there, so interpolation across the 20 ns maximum step is exact.
-The deck also writes each window's spare time after its last crossing, and a window timed past
-its end fails the run.
+``nonlinearity_pct`` needs far less. Periods are timed where the ramp is 0.45 V deep, measured
+from the pair's own vdda pin (``vddapair``), which carries the capacitors' bottom plates. The
+ramp is linear there, so interpolation across the 20 ns maximum step is exact. A crossing counts
+only once the ramp has been reset to within 0.2 V of vdda since the last one, so a dip of one
+ramp cannot be read as a period (see Matching). The deck also writes each window's spare time
+after its last crossing, and a window timed past its end fails the run.
 
 ``benches/oscillator_post.py`` reads ``frequencies.txt`` (current and frequency of P and N at
 each level, and the spare time) and prints the worse of the two ``nonlinearity_pct``,
@@ -290,5 +461,6 @@ Limits of this cut
 
 The lowest ``ctrl`` level is about vdda - 0.98 V at ss_cold (0.64 V), and the gm_stage cascodes
 must stay saturated down to it. The testbench cannot reach the loop's lowest currents (about
-0.3 uA at tt) because it has no DAC on the sum nodes. The core has not been drawn, so every
-figure here is from the schematic.
+0.3 uA at tt) because it has no DAC on the sum nodes. The Results above are from the schematic
+with the minimum fire inverter and the earlier testbench. The drawn core's figures are in
+Matching (Drawn core) and in the oscillator core layout document.
