@@ -125,8 +125,8 @@ the outer sides.
 Area
 ----
 
-The core is 289.9 um wide and 63.3 um high, 18,346 um^2 (figure ``oscillator_pair.area_um2``).
-Each oscillator cell is 66.7 um by 62.8 um, and the array with its sheet margin is 153.5 um by
+The core is 291.6 um wide and 63.3 um high, 18,454 um^2 (figure ``oscillator_pair.area_um2``).
+Each oscillator cell is 67.5 um by 62.8 um, and the array with its sheet margin is 153.5 um by
 36.2 um.
 
 Commands
@@ -187,6 +187,13 @@ the same figures.
      - 0.015
      - 1.069
      - 94
+
+The table is from the layout before the fire inverter grew to W=1, L=1 (relaxation oscillator
+document, Matching). With it, ``signoff run signoff/oscillator_pair.toml -j 2`` on commit
+9328df0 (2026-12-22) passed DRC, LVS, extraction and both spec items, and gave the area above.
+In that run the planted fault's ``make layout`` found no gdstk under ``python3``, and with the
+venv first on PATH ``--only faults`` then passed (LVS caught it). The per-corner figures of that
+run were not kept.
 
 The specification limit of pair_linearity is 2 %. The extracted core runs about 11 % slower than
 the schematic at the same current (f0/fs at tt is 1.016 on the schematic), because each timing net

@@ -456,6 +456,48 @@ to 0.66 %, f0/fs 1.0128 to 1.0142, the dead time 12.25 to 12.48 ns and the pulse
 eleven runs at three at a time took 9.9 minutes of wall time on a machine shared with three
 other simulations.
 
+Extracted core with the W=1, L=1 fire inverter and the present testbench (commit daeb18c,
+2026-12-22), nominal devices. The ss_cold and ff_hot rows are ``signoff sim
+signoff/frontend.toml oscillator --corner CORNER --samples 0 -j 1``, and the tt row is the
+nominal run of run D. CPU is the user time of the whole command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nonlinearity (%)
+     - f0/fs at 0.65 uA
+     - Dead time (ns)
+     - Pulse edge (ns)
+     - Supply (uA)
+     - CPU (s)
+   * - tt
+     - 0.81
+     - 0.8917
+     - 29.4
+     - 0.383
+     - 2.08
+     - (in run D)
+   * - ss_cold
+     - 0.67
+     - 0.7699
+     - 49.5
+     - 0.412
+     - 1.87
+     - 154
+   * - ff_hot
+     - 0.97
+     - 1.0605
+     - 21.7
+     - 0.302
+     - 2.62
+     - 224
+
+``oscillator_linearity`` (at most 2 %) holds at all three. The wiring of the drawn core lengthens
+the dead time and the pulse edge against the schematic, and the edge stays far under the flop's
+1.5 ns. With N half a period away, the nominal ``mismatch_pct`` reads -0.006 % at tt, -0.013 %
+at ss_cold and 0.016 % at ff_hot, which is the testbench floor.
+
 Limits of this cut
 ------------------
 

@@ -30,7 +30,7 @@ against CLK falling in the retimer, the `phase_lock` cell with its pumps, the
 0.32 I_cp lock-point offset and the loop filter), the oscillator resized for
 f0 = fs with its matching repaired, the bias, Gm stage and DAC repairs of the
 review, and the oscillator core drawn by a gdstk script
-(`layout/oscillator_pair.py`, 289.9 by 63.3 um, 18,346 um^2), which is DRC and
+(`layout/oscillator_pair.py`, 291.6 by 63.3 um, 18,454 um^2), which is DRC and
 LVS clean and is simulated extracted in both configurations.
 
 The whole loop is not signed off. With solver settings that keep the kit flops
