@@ -215,8 +215,9 @@ the supply. A reset of one oscillator dips the pair's vdda through the testbench
 ramp was within the dip of the level, it crossed three times, and the window counted one period
 too many: in sample 8, N read 956 kHz instead of 478 kHz at the fifth level, and the cubic at
 0.65 uA turned that into -50 %. The earlier figures of 7.8 % and of -52 to +42 % (CI, 5191109)
-fit the same pattern, but those runs were not examined. The testbench now takes the depth from the pair's vdda pin and counts a crossing
-only after a reset (Testbench). Sample 8 of run B, rerun with that measurement, reads -0.022 %.
+fit the same pattern, but those runs were not examined. The testbench now takes the depth from
+the pair's vdda pin and counts a crossing only after a reset (Testbench). Sample 8 of run B,
+rerun with that measurement, reads -0.022 %.
 
 **Fire inverter.** The other nine samples of run B spread three times wider than run A. We found
 the cause with gate offsets: a scratch deck (not kept) drove the extracted pair from ideal
