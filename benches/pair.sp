@@ -106,7 +106,7 @@ xtogglep pulsep togglenp 0 0 vddd vddd togglep togglenp sky130_fd_sc_hd__dfxbp_1
 xtogglen pulsen togglenn 0 0 vddd vddd togglen togglenn sky130_fd_sc_hd__dfxbp_1
 
 .control
-save v(ctrlp) v(ctrln) i(vammeterp) i(vammetern)
+save v(ctrlp) v(ctrln) v(vdda) i(vammeterp) i(vammetern)
 tran 20n $&tend 0 20n uic
 
 let starts = vector(11)
@@ -137,18 +137,30 @@ let frequencyp = vector(11)
 let frequencyn = vector(11)
 let currentp = vector(11)
 let currentn = vector(11)
-let last = nper + 1
 
-* frequency and current of each window over nper periods, timed where the linear ramp
-* crosses 0.45 V below the supply
-let midramp = supply - 0.45
+* frequency and current of each window over nper periods, timed where the linear ramp is
+* 0.45 V deep below the pair's own vdda. A reset of one oscillator dips vdda through its
+* 10 ohm feed and the other ramp follows, so a level fixed to ground can read the dip as an
+* extra crossing, and a crossing only counts after the ramp has been reset to within 0.2 V.
+let depthp = v(vdda) - v(ctrlp)
+let depthn = v(vdda) - v(ctrln)
 let index = 0
 while index < 11
   let settled = starts[index] + 1.5*periods[index]
-  meas tran firstp when v(ctrlp)=$&midramp fall=1 td=$&settled
-  meas tran lastp when v(ctrlp)=$&midramp fall=$&last td=$&settled
-  meas tran firstn when v(ctrln)=$&midramp fall=1 td=$&settled
-  meas tran lastn when v(ctrln)=$&midramp fall=$&last td=$&settled
+  meas tran firstp when depthp=0.45 rise=1 td=$&settled
+  meas tran firstn when depthn=0.45 rise=1 td=$&settled
+  let lastp = firstp
+  let lastn = firstn
+  let step = 0
+  while step < nper
+    meas tran resetp when depthp=0.2 fall=1 td=$&lastp
+    meas tran crossp when depthp=0.45 rise=1 td=$&resetp
+    meas tran resetn when depthn=0.2 fall=1 td=$&lastn
+    meas tran crossn when depthn=0.45 rise=1 td=$&resetn
+    let lastp = crossp
+    let lastn = crossn
+    let step = step + 1
+  end
   meas tran meanp avg i(vammeterp) from=$&firstp to=$&lastp
   meas tran meann avg i(vammetern) from=$&firstn to=$&lastn
   let frequencyp[index] = nper/(lastp - firstp)
