@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/frontend.toml
 CONFIGS := signoff/oscillator_pair.toml signoff/frontend.toml
 
-.PHONY: test pytest signoff pending loop tables study headroom crossings layout
+.PHONY: test pytest signoff pending loop loop-corners lock tables study headroom crossings layout
 
 # the README's test command: every step runs, and any failure fails it
 test:
@@ -25,9 +25,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# the main job: the whole loop at typical, at the DC inputs of the rows
+# full-length loop and lock runs, outside CI (records/records.toml lifts the bench limits)
+RECORDS := records/records.toml
+JOBS ?= 3
+
+# the whole loop at typical, at the DC inputs of loop_typical
 loop:
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(RECORDS) loop --corner tt --at vin=-0.015,0.0,0.015 -j $(JOBS)
+
+# loop_density's two inputs at every corner
+loop-corners:
+	signoff sim $(RECORDS) loop --corner tt,ss_cold,ff_hot --at vin=-0.01,0.01 -j $(JOBS)
+
+# pull-in and step response of the phase lock at every corner
+lock:
+	signoff sim $(RECORDS) phaselock --corner tt,ss_cold,ff_hot -j $(JOBS)
 
 tables:
 	$(PYTHON) -m tools.gmid
