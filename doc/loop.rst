@@ -175,6 +175,12 @@ the bench's limit does not end the run. Steps come at clock 160.
      - 0.339, 0.049, 0.020
      - 0.751, -14.1
    * - 16 pF, 1.5 Mohm, L=14, 48 clocks after
+     - tt
+     - 36
+     - 18.4
+     - 0.331, 0.045, 0.017
+     - 0.849, -11.0
+   * -
      - ss_cold
      - 105
      - 15.7
@@ -187,12 +193,16 @@ the bench's limit does not end the run. Steps come at clock 160.
      - 0.373, 0.046, 0.017
      - 0.751, -16.0
 
-Each run took 44 to 46 CPU-minutes for 200 to 208 clocks with the machine full. With 11 pF the
+Each run took 44 to 46 CPU-minutes for 200 to 208 clocks with the machine full, and the tt run
+with L=14 took 52 minutes of wall time beside eight other runs, so the bench's limit is 100
+minutes. With 11 pF the
 zero sits only 2.7 times under the crossover, and at ff_hot vtune undershot its new level by a
 third of the step. The 40 clocks after the step were also too few there, since vtune was still
 recovering at the end and the settled value read low. The circuit now has 16 pF, R = 1.5 Mohm
 and the offset sink at L=14, which puts c between 0.298 and 0.373, inside the lock study's 0.29
-to 0.40, where L=11 left ss_cold at 0.285. The tt run with L=14 is in the table below once made.
+to 0.40, where L=11 left ss_cold at 0.285. These runs were made on commit ac23221, before the
+vcm replica and the oscillator's fire inverter changed; CI's phaselock runs give the figures of
+the present circuit.
 The clock-to-clock ripple of c stays at 0.04 to 0.05 and its jitter near 0.017 rms in every
 variant, so the filter does not set them. They are about three times the ripple that the lock
 study's event model gives for its planned filter (0.010 to 0.018), which is not explained yet.
