@@ -200,8 +200,9 @@ zero sits only 2.7 times under the crossover, and at ff_hot vtune undershot its 
 third of the step. The 40 clocks after the step were also too few there, since vtune was still
 recovering at the end and the settled value read low. The circuit now has 16 pF, R = 1.5 Mohm
 and the offset sink at L=14, which puts c between 0.298 and 0.373, inside the lock study's 0.29
-to 0.40, where L=11 left ss_cold at 0.285. These runs were made on commit ac23221, before the
-vcm replica and the oscillator's fire inverter changed; CI's phaselock runs give the figures of
+to 0.40, where L=11 left ss_cold at 0.285. All these runs used the circuits of commit ac23221,
+apart from the phase_lock variant named in each row, so they predate the vcm replica and the
+oscillator's larger fire inverter; CI's phaselock runs give the figures of
 the present circuit.
 The clock-to-clock ripple of c stays at 0.04 to 0.05 and its jitter near 0.017 rms in every
 variant, so the filter does not set them. They are about three times the ripple that the lock
