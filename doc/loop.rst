@@ -207,3 +207,67 @@ the present circuit.
 The clock-to-clock ripple of c stays at 0.04 to 0.05 and its jitter near 0.017 rms in every
 variant, so the filter does not set them. They are about three times the ripple that the lock
 study's event model gives for its planned filter (0.010 to 0.018), which is not explained yet.
+
+Loop runs with the 16 pF filter
+-------------------------------
+
+The loop bench with 128 settling clocks was run outside CI on the circuits of commit ac23221
+(``signoff sim`` with the records configuration, one thread a run, seven runs beside CI on
+8 cores, 75 to 90 CPU-minutes each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Density (ideal)
+     - density_error
+     - Pulses, toggles P and N
+     - c, spread, before
+     - Power (uW)
+   * - tt, 0 mV
+     - 0.512 (0.500)
+     - 0.0117
+     - 256/256, 256/256
+     - 0.332, 0.026, 0.021
+     - 8.83
+   * - tt, +10 mV
+     - 0.734 (0.750)
+     - 0.0156
+     - 256/256, 256/256
+     - 0.334, 0.026, 0.025
+     - 8.82
+   * - ss_cold, +10 mV
+     - 0.773 (0.750)
+     - 0.0234
+     - 256/256, 256/256
+     - 0.296, 0.024, 0.018
+     - 7.85
+   * - ss_cold, -10 mV
+     - 0.223 (0.250)
+     - void
+     - 256/257, 256/256
+     - 0.295, 0.026, 0.041
+     - 7.84
+   * - ff_hot, +10 mV
+     - 0.738 (0.750)
+     - 0.0117
+     - 256/256, 257/257
+     - 0.375, 0.023, 0.020
+     - 10.72
+   * - ff_hot, -10 mV
+     - 0.262 (0.250)
+     - 0.0117
+     - 256/256, 256/256
+     - 0.375, 0.022, 0.021
+     - 10.72
+
+Every valid figure is within 0.024 of ideal, and power is 8.83 uW at tt and 0 mV against 12.
+The ss_cold run at -10 mV is void for two reasons. Its mean phase was still 0.041 cycle off
+eight clocks before the count, just over the 0.04 line, because the pull-in at ss_cold ends
+near clock 105 and leaves little margin in 128 settling clocks. And the post script counted 257
+toggle edges of P against 256 pulses: P pulsed 4 ns after the counted window closed, and its
+toggle edge fell inside the 20 ns that the toggle window is shifted by. That is a fault of the
+post script, not of the flop (every pulse had exactly one toggle edge 0.4 ns after it). Both
+stand in ``signoff/pending``. The tt run at -10 mV had not finished when this was written, and
+tt at +-15 mV was not run with this filter.
+

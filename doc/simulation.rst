@@ -187,9 +187,10 @@ match its pulse (256 and 255, 256 and 256) in about 55 CPU-minutes each, against
 before. So every deck with kit flops now runs ``bypass=1``. reltol 2e-4 saves another fifth of
 the points but was not checked for toggle faults, and is not used.
 
-The plan's aim of 10 CPU-minutes a loop run is far off. A run is still about 320 clocks at
-about 10 CPU-seconds a clock, and nine of them with the three lock runs need about 750
-CPU-minutes, which 8 cores cannot finish within CI's budget beside the other benches.
+The plan's aim of 10 CPU-minutes a loop run is far off. A run is now 384 clocks at 10 to 14
+CPU-seconds a clock (the higher figure on a full machine), and nine of them with the three lock
+runs need about 850 CPU-minutes, which 8 cores cannot finish within CI's budget beside the other
+benches.
 
 Looser tolerances on the flop bench
 -----------------------------------

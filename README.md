@@ -25,19 +25,20 @@ inp, inn ---+--> input chopper --> PMOS pair --> sump, sumn --> NMOS mirrors -->
 
 ## Status
 
-This revision adds the phase lock (a phase-frequency detector per oscillator
-against CLK falling in the retimer, the `phase_lock` cell with its pumps, the
-0.32 I_cp lock-point offset and the loop filter), the oscillator resized for
-f0 = fs with its matching repaired, the bias, Gm stage and DAC repairs of the
-review, and the oscillator core drawn by a gdstk script
-(`layout/oscillator_pair.py`, 291.6 by 63.3 um, 18,454 um^2), which is DRC and
-LVS clean and is simulated extracted in both configurations.
+The phase lock (a phase-frequency detector per oscillator against CLK falling
+in the retimer, the `phase_lock` cell with its pumps, the lock-point offset and
+a 16 pF, 1.5 Mohm filter) pulls in from a supply ramp within 105 clocks at
+every corner. The vcm replica stacks a tail unit, the pair's device and a
+sum-node diode, so the Gm stage keeps its headroom at the skewed crossings
+(`doc/crossings.rst`). The oscillator core is drawn by a gdstk script
+(`layout/oscillator_pair.py`, 291.6 by 63.3 um, 18,454 um^2), is DRC and LVS
+clean, and is simulated extracted in both configurations.
 
-The whole loop is not signed off. With solver settings that keep the kit flops
-honest, one loop run costs about 100 CPU-minutes, which CI's budget cannot hold
-for the nine loop runs and three lock runs, so those rows stand in
-`signoff/pending` with the reason and the recorded runs (`doc/loop.rst`). The
-model, the test-mode logic and its flow, and the datasheet are not built yet.
+The whole loop is not signed off in CI. A loop run costs 65 to 90 CPU-minutes
+(128 settling and 256 counted clocks), which CI's budget cannot hold for nine
+runs, so the loop rows stand in `signoff/pending` with the runs made outside
+CI (`make loop`, `make loop-corners`, `doc/loop.rst`). The model, the
+test-mode logic and its flow, and the datasheet are not built yet.
 
 The table comes from `build/signoff/frontend/spec/table.md` of `.ci/run` on a
 clean clone of commit 5191109 (2026-12-22, 2373 s of CI wall time on 8 cores,
@@ -71,7 +72,9 @@ everything that failed is on the list of open items in `signoff/pending`.
 ```
 make test        # pytest, then the layout and signoff run on both configurations, then the open items
 make layout      # draws the oscillator core into build/layout/oscillator_pair.gds
-make loop        # the whole loop on transistors at typical, at the DC inputs of the rows
+make loop        # the whole loop at typical, full length, at loop_typical's inputs (not run by CI)
+make loop-corners  # loop_density's inputs at every corner, full length (not run by CI)
+make lock        # the phaselock bench at every corner
 make crossings   # each block's shortest bench at the crossings of the ranges (doc/crossings.csv)
 make study-lock  # the quantizer study with the phase lock (doc/quantizer.rst)
 ```
