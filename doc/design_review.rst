@@ -166,7 +166,7 @@ results table carries the sign-off figures.
    * - The test-mode pair and the pull-in strain CI.
      - major
      - The filter presets to 0.47 vdd from the supply ramp and slews about 3 mV a clock
-       (16 pF), so the pull-in ends within 105 clocks at every corner. The phaselock bench's
+       (16 pF), so the pull-in ends within 121 clocks at every corner (CI, ss_cold). The phaselock bench's
        limit is twice its measured wall time; the loop bench's is not (``signoff/pending``).
      - CI wall time in the README.
    * - Hold droop errs the test-mode gain by droop/g.

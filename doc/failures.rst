@@ -202,7 +202,7 @@ The filter preset to 0.46 vdd on the supply ramp, but the lock needs about 0.38 
 and 0.58 vdd at ss_cold, and the pumps slewed C1 (24 pF) by about 1.5 to 2 mV a clock. ff_hot
 settled near clock 105 and ss_cold had not locked by clock 128, so ``lock_startup`` missed at
 ss_cold, and the loop bench's 64 settling clocks were too few at tt and ff_hot. Fix: C1 cut to
-16 pF with R raised to 1.5 Mohm (ss_cold now locks at clock 105, ff_hot at 62 to 67), and the
+16 pF with R raised to 1.5 Mohm (ss_cold locked at clock 105 on ac23221 and 121 in CI on 4a0530d, ff_hot at 62 to 67), and the
 loop bench settles 128 clocks. A preset that follows vbn would start closer, but vbn cannot
 charge C1 quickly without a buffer of its own (``doc/loop.rst``).
 

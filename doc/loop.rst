@@ -10,7 +10,7 @@ them. A capture flop loads DOUT, and kit inverters load the two toggles as the t
 will.
 
 The phase lock pulls in from the ramp while the first clocks run. Clocks 0 to ``settle`` - 1
-(128) settle, and the next 256 are counted. The slowest pull-in, at ss_cold, takes 105 clocks. The deck writes the waveforms it needs, and
+(128) settle, and the next 256 are counted. The slowest pull-in, at ss_cold, took 105 clocks on commit ac23221 and 121 in CI on 4a0530d. The deck writes the waveforms it needs, and
 ``loop_post.py`` reads them and prints:
 
 .. list-table::
@@ -99,6 +99,12 @@ offset sink still at L=8:
      - 256/256, 255/255
      - no: c was 0.105 off in clock 32, the lock settled near clock 40
      - 0.275, 0.036
+     - 8.82
+   * - tt, -10 mV
+     - 0.270 (0.250)
+     - 0.0195
+     - 256/256, 257/257
+     - 0.334, 0.027, 0.024
      - 8.82
    * - ff_hot, +10 mV
      - 0.738 (0.750)
@@ -268,6 +274,11 @@ near clock 105 and leaves little margin in 128 settling clocks. And the post scr
 toggle edges of P against 256 pulses: P pulsed 4 ns after the counted window closed, and its
 toggle edge fell inside the 20 ns that the toggle window is shifted by. That is a fault of the
 post script, not of the flop (every pulse had exactly one toggle edge 0.4 ns after it). Both
-stand in ``signoff/pending``. The tt run at -10 mV had not finished when this was written, and
-tt at +-15 mV was not run with this filter.
+stand in ``signoff/pending``. tt at +-15 mV was not run with this filter.
+
+CI's phaselock runs on commit 4a0530d, which adds the vcm replica and the larger fire inverter
+to these circuits, gave lock_clocks 36, 121 and 63 and overshoot 16.6, 14.0 and 9.5 % at tt,
+ss_cold and ff_hot, with c = 0.333, 0.292 and 0.375. The pull-in at ss_cold is now 16 clocks
+slower than on ac23221, so 128 settling clocks with 8 of hold no longer cover it, and the
+ss_cold loop runs need a longer settle or a faster pull-in before they can count.
 

@@ -27,8 +27,8 @@ inp, inn ---+--> input chopper --> PMOS pair --> sump, sumn --> NMOS mirrors -->
 
 The phase lock (a phase-frequency detector per oscillator against CLK falling
 in the retimer, the `phase_lock` cell with its pumps, the lock-point offset and
-a 16 pF, 1.5 Mohm filter) pulls in from a supply ramp within 105 clocks at
-every corner. The vcm replica stacks a tail unit, the pair's device and a
+a 16 pF, 1.5 Mohm filter) pulls in from a supply ramp within 121 clocks at
+every corner (ss_cold is the slowest). The vcm replica stacks a tail unit, the pair's device and a
 sum-node diode, so the Gm stage keeps its headroom at the skewed crossings
 (`doc/crossings.rst`). The oscillator core is drawn by a gdstk script
 (`layout/oscillator_pair.py`, 291.6 by 63.3 um, 18,454 um^2), is DRC and LVS
@@ -41,22 +41,25 @@ CI (`make loop`, `make loop-corners`, `doc/loop.rst`). The model, the
 test-mode logic and its flow, and the datasheet are not built yet.
 
 The table comes from `build/signoff/frontend/spec/table.md` of `.ci/run` on a
-clean clone of commit 5191109 (2026-12-22, 2373 s of CI wall time on 8 cores,
-verdicts SIGNOFF PASS for `oscillator_pair` and SIGNOFF OPEN for `frontend`).
-signoff's table labels the front end's rows "schematic"; the oscillator pair in
-them is the extracted layout (`[[cell]]` with its layout key).
+clean clone of commit 4a0530d (2026-12-22, 4541 s of CI wall time on 8 cores
+shared with seven loop runs made at the same time, verdicts SIGNOFF PASS for
+`oscillator_pair` and SIGNOFF OPEN for `frontend`). Later commits change docs,
+the README and the reasons in `signoff/pending` only. signoff's table labels
+the front end's rows "schematic"; the oscillator pair in them is the extracted
+layout (`[[cell]]` with its layout key), and every other block is a schematic.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| pair_linearity (oscillator_pair, extracted) | at most 2 % | met at all three corners | | met |
-| oscillator_linearity | at most 2 % | 0.955 % | ff_hot | met |
-| gm_offset, 10 samples | at most 200 uV | 40.5 uV | tt sample 10 | met |
-| input_noise, estimate from .noise | at most 6 uVrms | 5.679 uVrms | ff_hot | met |
-| toggle_faults (own row, flop bench) | 0 | 0 | all corners | met |
-| oscillator_mismatch (own row), 10 samples | 3 sigma at most 0.25 % | 42.4 % | tt | missed, pending |
-| loop_typical, loop_density, power | | | | not measured: runs end at the 15-minute limit, pending |
-| lock_startup, lock_stability | | | | not measured in CI, pending; 56 clocks and 10.9 % at tt outside CI (`doc/loop.rst`) |
-| model_sndr, model_agreement, logic and flow rows, stretch rows | | | | not built, pending |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| pair_linearity (oscillator_pair) | at most 2 % | met at all three corners | | extracted | met |
+| oscillator_linearity | at most 2 % | 0.972 % | ff_hot | extracted core | met |
+| gm_offset, 10 samples | at most 200 uV | 49.2 uV | tt sample 4 | schematic | met |
+| input_noise, estimate from .noise | at most 6 uVrms | 5.643 uVrms | ff_hot | schematic | met |
+| lock_startup | at most 128 clocks | 121 | ss_cold | extracted core in the loop | met |
+| lock_stability | at most 30 % | 16.6 % | tt | extracted core in the loop | met |
+| toggle_faults (own row, flop bench) | 0 | 0 | all corners | schematic | met |
+| oscillator_mismatch (own row), 10 samples | mean +- 3 sigma within +-0.25 % | -0.262 % | tt | extracted | missed, pending |
+| loop_typical, loop_density, power | | | | | not measured in CI (runs end at the 15-minute limit), pending; outside CI see `doc/loop.rst` |
+| model_sndr, model_agreement, logic and flow rows, stretch rows | | | | | not built, pending |
 
 ## Tools
 
