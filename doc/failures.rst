@@ -240,3 +240,22 @@ oscillator document, Matching, Drawn core):
 
 Open: the band still reaches -0.290 %, so the row stays in ``signoff/pending``. The trip device
 is three quarters of the remaining variance.
+
+Toggle window of the loop post script (open)
+--------------------------------------------
+
+The ss_cold loop run at -10 mV read 257 toggle edges of P against 256 pulses, although every
+pulse had exactly one toggle edge 0.4 ns after it. P pulsed 4 ns after the counted window
+closed, and ``loop_post.py`` counts toggle edges over the window shifted by 20 ns, so that
+pulse's edge was counted without its pulse and the clean run was voided. ``unmatched_toggles``
+in ``tools/waves.py`` filters its window the same way. Fix, not yet made: match each toggle edge
+to its pulse over the whole record and count only the pairs whose pulse lies in the window.
+
+Settling of the ss_cold loop runs (open)
+----------------------------------------
+
+The same run's mean phase was still 0.041 cycle off eight clocks before the count, and CI's
+phaselock run on 4a0530d puts the ss_cold pull-in at 121 clocks, so the loop bench's 128
+settling clocks do not cover ss_cold on the present circuits. Not mended: a longer settle costs
+about 12 CPU-seconds a clock in every loop run, and a faster pull-in needs a smaller C1, which
+the 11 pF trial showed costs overshoot.
