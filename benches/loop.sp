@@ -48,7 +48,7 @@ xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 .csparam counted={counted}
 .csparam tend={tend}
 
-.save v(clk) v(dout) v(togglep) v(togglen) v(xdut.pulsep) v(xdut.pulsen) v(xdut.vtune) i(vsupply)
+.save v(clk) v(dout) v(togglep) v(togglen) v(xdut.pulsep) v(xdut.pulsen) v(xdut.vtune) v(xdut.outp) v(xdut.outn) i(vsupply)
 
 .control
 run
@@ -57,7 +57,7 @@ run
 echo "vin $&vin vdd $&vdd tclk $&tclk tclock0 $&tclock0 settle $&settle counted $&counted" > loop_settings.txt
 set wr_singlescale
 set wr_vecnames
-wrdata loop_waves.txt v(clk) v(dout) v(togglep) v(togglen) v(xdut.pulsep) v(xdut.pulsen) v(xdut.vtune)
+wrdata loop_waves.txt v(clk) v(dout) v(togglep) v(togglen) v(xdut.pulsep) v(xdut.pulsen) v(xdut.vtune) v(xdut.outp) v(xdut.outn)
 
 * power from the supply, ibias included, over the counted clocks
 let tcount = tclock0 + settle*tclk

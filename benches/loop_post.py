@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import waves  # noqa: E402
 
-NAMES = ("clk", "dout", "togglep", "togglen", "pulsep", "pulsen", "vtune")
+NAMES = ("clk", "dout", "togglep", "togglen", "pulsep", "pulsen", "vtune", "outp", "outn")
 SETTINGS = ("vin", "vdd", "tclk", "tclock0", "settle", "counted")
 LOCK_LIMIT = 0.04       # cycles, mean phase against its settled value
 LOCK_HOLD = 8           # clocks before the counted window; the count itself must stay locked too

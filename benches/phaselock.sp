@@ -47,13 +47,13 @@ xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 .csparam tclock0={tclock0}
 .csparam stepclock={stepclock}
 .csparam after={after}
-.save v(clk) v(xdut.pulsep) v(xdut.pulsen) v(togglep) v(togglen) v(xdut.vtune)
+.save v(clk) v(xdut.pulsep) v(xdut.pulsen) v(togglep) v(togglen) v(xdut.vtune) v(xdut.outp) v(xdut.outn)
 
 .control
 run
 echo "vdd $&vdd tclk $&tclk tramp $&tramp tclock0 $&tclock0 stepclock $&stepclock after $&after" > phaselock_settings.txt
 set wr_singlescale
 set wr_vecnames
-wrdata phaselock_waves.txt v(clk) v(xdut.pulsep) v(xdut.pulsen) v(togglep) v(togglen) v(xdut.vtune)
+wrdata phaselock_waves.txt v(clk) v(xdut.pulsep) v(xdut.pulsen) v(togglep) v(togglen) v(xdut.vtune) v(xdut.outp) v(xdut.outn)
 .endc
 .end

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools import waves  # noqa: E402
 
-NAMES = ("clk", "pulsep", "pulsen", "togglep", "togglen", "vtune")
+NAMES = ("clk", "pulsep", "pulsen", "togglep", "togglen", "vtune", "outp", "outn")
 SETTINGS = ("vdd", "tclk", "tramp", "tclock0", "stepclock", "after")
 LOCK_LIMIT = 0.04       # cycles
 LOCK_HOLD = 32          # clocks
