@@ -1,18 +1,33 @@
-PYTHON ?= python3
 CONFIG := signoff/frontend.toml
 CONFIGS := signoff/oscillator_pair.toml signoff/frontend.toml
+RECORDS := records/records.toml
+JOBS ?= 3
 
-.PHONY: test pytest signoff pending loop loop-corners lock tables study headroom crossings layout
+# Every target runs in the project's own venv, built on first use from requirements.txt.
+# The post scripts that signoff calls as python3 find it first on PATH.
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: venv test pytest signoff pending loop loop-corners lock tables study study-lock headroom crossings layout
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
 
 # the README's test command: every step runs, and any failure fails it
-test:
+test: venv
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, the drawn core's first; both run even when the first fails
@@ -25,42 +40,47 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# full-length loop and lock runs, outside CI (records/records.toml lifts the bench limits)
-RECORDS := records/records.toml
-JOBS ?= 3
+# Full-length runs outside CI. records/records.toml lifts the bench limits. Each run takes
+# one core; the times are for one run alone on this machine's cores.
 
-# the whole loop at typical, at the DC inputs of loop_typical
-loop:
+# the whole loop at typical, one DC input (VIN in volts, default 0): about 45 minutes
+VIN ?= 0.0
+loop: layout
+	signoff sim $(RECORDS) loop --corner tt --at vin=$(VIN)
+
+# loop_typical's three inputs at typical, JOBS at a time: about 45 minutes with JOBS=3
+loop-typical: layout
 	signoff sim $(RECORDS) loop --corner tt --at vin=-0.015,0.0,0.015 -j $(JOBS)
 
-# loop_density's two inputs at every corner
-loop-corners:
+# loop_density's two inputs at every corner, JOBS at a time: about 90 minutes with JOBS=3, 45 with JOBS=6
+loop-corners: layout
 	signoff sim $(RECORDS) loop --corner tt,ss_cold,ff_hot --at vin=-0.01,0.01 -j $(JOBS)
 
-# pull-in and step response of the phase lock at every corner
-lock:
+# pull-in and step response of the phase lock at every corner: about 30 minutes with JOBS=3
+lock: layout
 	signoff sim $(RECORDS) phaselock --corner tt,ss_cold,ff_hot -j $(JOBS)
 
-tables:
+tables: venv
 	$(PYTHON) -m tools.gmid
 	$(PYTHON) -m tools.delay_table
 
-study:
+# the free-running quantizer study: about 16 minutes
+study: venv
 	$(PYTHON) -m model.study
 
 # the quantizer study with the phase lock, three processes (doc/quantizer.rst gives its run time)
-.PHONY: study-lock
-study-lock:
+study-lock: venv
 	$(PYTHON) -m model.lock_study
 
-# operating point and margins of bias and gm_stage (no row; figures go to doc/headroom.rst)
-headroom:
+# operating point and margins of bias and gm_stage (no row; figures go to doc/headroom.rst): a minute
+headroom: layout
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) headroom --corner $$corner; done
 
-# each block's shortest bench at the crossings of the ranges, two benches at a time (not run by CI; doc/crossings.csv)
-crossings:
+# each block's shortest bench at the crossings of the ranges, two benches at a time
+# (not run by CI; doc/crossings.csv): about two hours
+crossings: layout
 	$(PYTHON) -m tools.crossings
 
 # the drawn oscillator core (build/layout/oscillator_pair.gds), read by both configurations
-layout:
+layout: venv
 	$(PYTHON) layout/oscillator_pair.py

@@ -29,11 +29,25 @@ xb ibias vbp vbn vcas vcm vdda vss bias
 xg inp inn vcm vss vddd vbp vbn vcas vtune sump sumn outp outn vdda vss gm_stage
 xd sump sumn unita unitb vbn vdda vss dac
 
-* Timing nodes at their lowest level, just under the comparator trip 0.85 V below vdda
-* (0.75 V at ss_cold). The trip is shallower at ff_hot, so this is the harsher case there.
 vtp outp trip 0
 vtn outn trip 0
-vtrip trip vss {vdd-0.87}
+* lowest level of the timing nodes: a diode copy of the comparator's trip device (eight 16/2)
+* on the comparator's own sink gives the static trip, and the ramp overshoots it by 61 to 65 mV
+* before the reset (the oscillator bench's ramp_depth_v against this trip at tt, ss_cold and
+* ff_hot), so the nodes sit 65 mV under it at every corner
+xtd1 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd2 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd3 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd4 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd5 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd6 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd7 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd8 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xts1 tripref vbn ts1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xts2 ts1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xts3 tripref vbn ts3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xts4 ts3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+btrip trip vss v = v(tripref) - 0.065
 .ends state
 
 * Lock range: the same blocks in the zero state with vtune driven to the ends of the range
@@ -49,8 +63,22 @@ vtn vtune vss {vtune}
 xb ibias vbp vbn vcas vcm vdda vss bias
 xg inp inn vcm vss vddd vbp vbn vcas vtune sump sumn outp outn vdda vss gm_stage
 xd sump sumn unita unitb vbn vdda vss dac
-vtrip outp vss {vdd-0.87}
-vtrin outn vss {vdd-0.87}
+vrp outp trip 0
+vrn outn trip 0
+* timing nodes at their lowest level, as in the state copies
+xtd1 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd2 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd3 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd4 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd5 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd6 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd7 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xtd8 tripref tripref vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 as=4.64 ad=4.64 ps=16.58 pd=16.58
+xts1 tripref vbn ts1 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xts2 ts1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xts3 tripref vbn ts3 vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xts4 ts3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+btrip trip vss v = v(tripref) - 0.065
 .ends range
 
 * supplies

@@ -267,7 +267,7 @@ alter @vtune[pwl] = [ 0 $hold 1 $hold ]
 let fineperiod = 1/512e3
 let settled = fineperiod
 let finestop = margin*3*fineperiod
-save v(pulsep) v(pulsen) v(xpair.xp.trip) v(xpair.xp.resetb) i(vsense) i(vammeterp)
+save v(pulsep) v(pulsen) v(xpair.xp.trip) v(xpair.xp.resetb) i(vsense) i(vammeterp) v(ctrlp) v(vddapair)
 tran 0.5n $&finestop 0 0.5n
 let half = supply/2
 let low = 0.1*supply
@@ -279,6 +279,10 @@ meas tran nexttrip when v(xpair.xp.trip)=$&half rise=2 td=$&settled
 meas tran supplycurrent avg i(vsense) from=$&tripped to=$&nexttrip
 meas tran finecurrent avg i(vammeterp) from=$&tripped to=$&nexttrip
 let dead_ns = (released - tripped)*1e9
+* deepest point of P's ramp below its own vdda, which the headroom bench's timing nodes must reach
+let rampdepth = v(vddapair) - v(ctrlp)
+meas tran deepest max rampdepth from=$&tripped to=$&nexttrip
+let ramp_depth_v = deepest
 let supply_ua = supplycurrent*1e6
 let fine_current_ua = -finecurrent*1e6
 meas tran risep trig v(pulsep) val=$&low rise=1 td=$&settled targ v(pulsep) val=$&high rise=1 td=$&settled
@@ -297,7 +301,7 @@ if falln > pulse_transition_ns
 end
 let pulse_transition_ns = pulse_transition_ns*1e9
 
-print dead_ns pulse_transition_ns supply_ua fine_current_ua
+print dead_ns pulse_transition_ns supply_ua fine_current_ua ramp_depth_v
 rusage cputime
 .endc
 .end

@@ -33,8 +33,15 @@ lowers, which is the sum-node diode's worst case, and the other leaves the most 
 far diode, which is the pair's worst case. The lock's range (0.2 to 0.8 uA a side) sets the
 cascode current between about 0.45 and 1.1 uA. There is no phase lock in the testbench, so vtune
 comes from a diode copy of one lock sink fed with the lock current of each state. The choppers
-are held straight, and both timing nodes sit at vdd - 0.87 V, just under the comparator trip
-(0.75 V at ss_cold). VDSsat is the BSIM4 value of the operating point. Margins are VDS (or VSD)
+are held straight, and both timing nodes sit at their lowest level in the running oscillator.
+That level is taken at each corner from a diode copy of the comparator's trip device on the
+comparator's own sink, which gives the static trip, less 65 mV for the ramp's overshoot before
+the reset. The oscillator bench's ``ramp_depth_v`` (the deepest point of P's ramp at 0.65 uA)
+read 0.947, 1.013 and 0.849 V below vdda at tt, ss_cold and ff_hot, 64, 61 and 65 mV past the
+static trip of 0.883, 0.952 and 0.784 V (``signoff sim signoff/frontend.toml oscillator
+--corner C`` on the circuits of commit 8c7a0a3), so the copy follows the corner and lands
+within 4 mV of the measured level. Until that change the nodes sat at vdd - 0.87 V at every
+corner, 0.14 V above the real bottom of the ramp at ss_cold. VDSsat is the BSIM4 value of the operating point. Margins are VDS (or VSD)
 minus VDSsat, taken as the smallest over all states and both sides, and overdrives are VGS
 minus VTH of the conducting switch. The bleed, DAC and lock sinks are strings of the vbn unit
 device, and their margin is that of the top device, where a string saturates.
@@ -56,7 +63,9 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/frontend.toml headroom --corner CORNER`` for
-CORNER in tt, ss_cold and ff_hot, on commit 1542924. The same lines at the crossings of the
+CORNER in tt, ss_cold and ff_hot, on commit 1542924, except the timing node and the cascode
+margin, which were run again with the timing nodes at each corner's lowest ramp level (the
+circuits of commit 8c7a0a3, where every other figure of the table came out within 2 mV). The same lines at the crossings of the
 ranges, where sf_cold is the tail's and the diode's worst case and fs_hot the pair's, are in
 ``doc/crossings.rst``.
 
@@ -68,7 +77,7 @@ vbn                              0.934    0.970    0.900    V
 vcas                             1.043    1.072    1.020    V
 Mirror output drain, zero state  0.473    0.461    0.499    V
 vtune at 0.38 uA                 0.816    0.855    0.776    V
-Timing node                      0.93     0.75     1.11     V
+Timing node                      0.852    0.603    1.131    V
 Tail current                     1.020    0.967    1.069    uA
 Mirror output, zero state        0.261    0.232    0.288    uA
 Bleed, a side                    139.1    139.7    138.2    nA
@@ -85,7 +94,7 @@ Output chopper overdrive         0.624    0.339    0.911    V
 Output chopper drop              2.6      4.4      2.0      mV
 Lock sink margin                 0.091    0.088    0.092    V
 Mirror output margin             0.236    0.240    0.236    V
-Cascode margin                   0.367    0.204    0.513    V
+Cascode margin                   0.290    0.058    0.534    V
 Bleed sink margin                0.189    0.211    0.145    V
 DAC sink margin                  0.187    0.208    0.143    V
 ===============================  =======  =======  =======  ====
@@ -95,7 +104,7 @@ Every requirement holds at the three corners. The tightest are the input chopper
 sum-node diode at ss_cold (71 nA against 50 nA, also datan). The tail keeps 262 mV at ss_cold,
 which holds its current within 5 % of tt, and the DAC-side diode's current follows the tail's.
 The lock sinks are tightest at the top of their range (about 90 mV at 0.8 uA) and the cascodes
-at the bottom (0.20 V at ss_cold). Between 0.3 V and 1.0 V of vtune the lock sinks cover 0.2
+at the bottom of the ramp at ss_cold (58 mV, still saturated). Between 0.3 V and 1.0 V of vtune the lock sinks cover 0.2
 to 0.8 uA a side at every corner, with least room at ss_cold (0.87 uA at 1.0 V).
 
 Gain over corners
