@@ -1,5 +1,6 @@
 """Toggle faults of the flop bench: toggle edges that no oscillator pulse explains."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,10 +16,19 @@ TOGGLE_LAG = 20e-9
 
 
 def read_settings(path):
-    fields = Path(path).read_text().split()
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no settings file")
+    fields = path.read_text().split()
     if len(fields) != 2 * len(SETTINGS) or tuple(fields[0::2]) != SETTINGS:
         raise ValueError(f"{path}: expected {' '.join(SETTINGS)} with their values")
-    return {name: float(value) for name, value in zip(fields[0::2], fields[1::2])}
+    try:
+        settings = {name: float(value) for name, value in zip(fields[0::2], fields[1::2])}
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable value ({error})") from None
+    if not all(math.isfinite(value) for value in settings.values()):
+        raise ValueError(f"{path}: every setting must be a finite number")
+    return settings
 
 
 def analyse(columns, settings):
@@ -26,6 +36,8 @@ def analyse(columns, settings):
     level = settings["vdd"] / 2
     start = settings["tclock0"]
     stop = settings["tend"] - TOGGLE_LAG
+    if time[-1] < stop:
+        raise ValueError(f"the record ends at {time[-1]:.9g} s, before {settings['tend']:.9g} s")
     figures = {}
     faults = 0
     for side in ("p", "n"):
@@ -43,10 +55,19 @@ def analyse(columns, settings):
 
 
 def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        sys.exit("flops_post: SIGNOFF_DIR is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    settings = read_settings(folder / "flops_settings.txt")
-    columns = waves.read_wrdata(folder / "flops_waves.txt", NAMES)
-    for name, value in analyse(columns, settings).items():
+    try:
+        settings = read_settings(folder / "flops_settings.txt")
+        columns = waves.read_wrdata(folder / "flops_waves.txt", NAMES)
+    except (OSError, ValueError) as error:
+        sys.exit(f"flops_post: {error}")
+    try:
+        figures = analyse(columns, settings)
+    except ValueError as error:
+        sys.exit(f"flops_post: {folder / 'flops_waves.txt'}: {error}")
+    for name, value in figures.items():
         print(f"{name} = {value}")
 
 

@@ -1,5 +1,6 @@
 """Density, lock and toggle checks of the loop bench."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,10 +19,19 @@ TOGGLE_LAG = 20e-9      # s; a toggle edge follows its pulse by the flop's delay
 
 
 def read_settings(path):
-    fields = Path(path).read_text().split()
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no settings file")
+    fields = path.read_text().split()
     if len(fields) != 2 * len(SETTINGS) or tuple(fields[0::2]) != SETTINGS:
         raise ValueError(f"{path}: expected {' '.join(SETTINGS)} with their values")
-    return {name: float(value) for name, value in zip(fields[0::2], fields[1::2])}
+    try:
+        settings = {name: float(value) for name, value in zip(fields[0::2], fields[1::2])}
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable value ({error})") from None
+    if not all(math.isfinite(value) for value in settings.values()):
+        raise ValueError(f"{path}: every setting must be a finite number")
+    return settings
 
 
 def analyse(columns, settings):
@@ -42,30 +52,37 @@ def analyse(columns, settings):
     bits = waves.level_at(time, columns["dout"], window) > level
     density = float(np.mean(bits))
 
-    # pulses against toggle edges, each oscillator
+    # pulses against the toggle edges that belong to them, each oscillator
     figures = {}
     consistent = True
+    wraps = {}
     for side in ("p", "n"):
         pulses = waves.crossings(time, columns["pulse" + side], level)
         toggle = columns["toggle" + side]
         toggles = np.sort(np.concatenate([waves.crossings(time, toggle, level, True),
                                           waves.crossings(time, toggle, level, False)]))
         pulse_count = waves.count_between(pulses, start, stop)
-        toggle_count = waves.count_between(toggles, start + TOGGLE_LAG, stop + TOGGLE_LAG)
-        state = waves.level_at(time, toggle, [start + TOGGLE_LAG, stop + TOGGLE_LAG]) > level
+        lower, upper = waves.toggle_window(pulses, start, stop, TOGGLE_LAG)
+        if upper > time[-1]:
+            raise ValueError(f"the record ends at {time[-1]:.9g} s, inside the toggle window")
+        toggle_count = waves.count_between(toggles, lower, upper)
+        state = waves.level_at(time, toggle, [lower, upper]) > level
         parity_agrees = bool((state[0] != state[1]) == (pulse_count % 2 == 1))
         consistent &= (pulse_count == toggle_count) and parity_agrees
         figures["pulses_" + side] = pulse_count
         figures["toggles_" + side] = toggle_count
         figures["f" + side + "_khz"] = pulse_count / (stop - start) / 1e3
-        figures["wraps_" + side] = pulses
+        wraps[side] = pulses
 
     # mean phase at CLK rising, from the settle window's last clocks through the count
     rising = waves.crossings(time, columns["clk"], level, rising=True)
     lock_start = start - LOCK_HOLD * tclk
     instants = rising[(rising > lock_start - tclk / 2) & (rising < stop - tclk / 2)]
-    c = waves.mean_phase(waves.phases(figures.pop("wraps_p"), instants),
-                         waves.phases(figures.pop("wraps_n"), instants))
+    if instants.size != LOCK_HOLD + counted:
+        raise ValueError(f"{instants.size} CLK rising edges from the hold window through the count, "
+                         f"expected {LOCK_HOLD + counted}")
+    c = waves.mean_phase(*(waves.ramp_phases(time, columns["out" + side], wraps[side], instants,
+                                             period=tclk)[0] for side in ("p", "n")))
     inside = instants > start
     c_settled = waves.circular_mean(c[inside])
     before = waves.phase_distance(c[~inside], c_settled)
@@ -92,10 +109,19 @@ def analyse(columns, settings):
 
 
 def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        sys.exit("loop_post: SIGNOFF_DIR is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    settings = read_settings(folder / "loop_settings.txt")
-    columns = waves.read_wrdata(folder / "loop_waves.txt", NAMES)
-    for name, value in analyse(columns, settings).items():
+    try:
+        settings = read_settings(folder / "loop_settings.txt")
+        columns = waves.read_wrdata(folder / "loop_waves.txt", NAMES)
+    except (OSError, ValueError) as error:
+        sys.exit(f"loop_post: {error}")
+    try:
+        figures = analyse(columns, settings)
+    except ValueError as error:
+        sys.exit(f"loop_post: {folder / 'loop_waves.txt'}: {error}")
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -19,22 +19,37 @@ NOT_LOCKED = 9999
 
 
 def read_settings(path):
-    fields = Path(path).read_text().split()
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no settings file")
+    fields = path.read_text().split()
     if len(fields) != 2 * len(SETTINGS) or tuple(fields[0::2]) != SETTINGS:
         raise ValueError(f"{path}: expected {' '.join(SETTINGS)} with their values")
-    return {name: float(value) for name, value in zip(fields[0::2], fields[1::2])}
+    try:
+        settings = {name: float(value) for name, value in zip(fields[0::2], fields[1::2])}
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable value ({error})") from None
+    if not all(math.isfinite(value) for value in settings.values()):
+        raise ValueError(f"{path}: every setting must be a finite number")
+    return settings
 
 
-def mean_phase_at(wraps_p, wraps_n, instants):
-    """Mean phase at each instant, NaN where an oscillator has no wrap on both sides."""
+def mean_phase_at(time, nodes, wraps, instants, period):
+    """Mean phase at each instant, and the dead windows of both oscillators' cycles there.
+
+    Both are NaN where an oscillator has no wrap on both sides or no readable ramp, which
+    happens only while the supply comes up and the lock pulls in."""
     c = np.full(len(instants), np.nan)
+    dead = np.full((2, len(instants)), np.nan)
     for index, instant in enumerate(instants):
         try:
-            c[index] = waves.mean_phase(waves.phases(wraps_p, [instant])[0],
-                                        waves.phases(wraps_n, [instant])[0])
+            readings = [waves.ramp_phases(time, node, wrap, [instant], period=period)
+                        for node, wrap in zip(nodes, wraps)]
         except ValueError:
-            pass
-    return c
+            continue
+        c[index] = waves.mean_phase(readings[0][0][0], readings[1][0][0])
+        dead[:, index] = [reading[1][0] for reading in readings]
+    return c, dead
 
 
 def clock_averages(time, value, edges):
@@ -68,11 +83,14 @@ def analyse(columns, settings):
     rising = rising[:step + after]
 
     # mean phase at each CLK rising edge before the step, and the pull-in
-    wraps_p = waves.crossings(time, columns["pulsep"], level)
-    wraps_n = waves.crossings(time, columns["pulsen"], level)
-    c = mean_phase_at(wraps_p, wraps_n, rising[:step])
+    wraps = [waves.crossings(time, columns["pulse" + side], level) for side in ("p", "n")]
+    nodes = [columns["out" + side] for side in ("p", "n")]
+    c, _ = mean_phase_at(time, nodes, wraps, rising[:step], tclk)
     settled = c[step - LOCK_HOLD:step]
     if np.any(np.isnan(settled)):
+        # read again without the guard, so the message says what is wrong
+        for node, wrap in zip(nodes, wraps):
+            waves.ramp_phases(time, node, wrap, rising[step - LOCK_HOLD:step], period=tclk)
         raise ValueError("no mean phase over the clocks before the step")
     c_settled = waves.circular_mean(settled)
     distance = np.where(np.isnan(c), 0.25, waves.phase_distance(c, c_settled))
@@ -99,10 +117,19 @@ def analyse(columns, settings):
 
 
 def main():
+    if "SIGNOFF_DIR" not in os.environ:
+        sys.exit("phaselock_post: SIGNOFF_DIR is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    settings = read_settings(folder / "phaselock_settings.txt")
-    columns = waves.read_wrdata(folder / "phaselock_waves.txt", NAMES)
-    for name, value in analyse(columns, settings).items():
+    try:
+        settings = read_settings(folder / "phaselock_settings.txt")
+        columns = waves.read_wrdata(folder / "phaselock_waves.txt", NAMES)
+    except (OSError, ValueError) as error:
+        sys.exit(f"phaselock_post: {error}")
+    try:
+        figures = analyse(columns, settings)
+    except ValueError as error:
+        sys.exit(f"phaselock_post: {folder / 'phaselock_waves.txt'}: {error}")
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

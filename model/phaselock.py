@@ -135,13 +135,22 @@ class _Segment:
         return s
 
 
-def simulate_locked(loop, vin, trace=False):
+def simulate_locked(loop, vin, trace=False, ramp_samples=0):
     """DOUT of the locked loop, and with trace=True also the lock's record.
 
     The record holds, once a clock at CLK rising, the mean phase c (cycles, unwrapped,
-    0 at a wrap, as time since the wrap over T) and vtune (V from nominal)."""
+    0 at a wrap, as time since the wrap over T) and vtune (V from nominal).
+
+    With ramp_samples = N (a single loop only) the record also holds what a timing-node
+    waveform is built from: "wraps", each oscillator's wrap times (s, 0 at the first
+    CLK rising edge), and "ramp", with N instants a half clock ("time", CLK edges among
+    them) and each oscillator's ramp progress ("progress", 0 at the ramp's start, 1 at
+    the wrap) and dead time left ("hold", s) at those instants."""
     lock = loop.lock
     _check(lock, loop)
+    if isinstance(ramp_samples, bool) or not isinstance(ramp_samples, (int, np.integer)) \
+            or ramp_samples < 0:
+        raise ValueError(f"ramp_samples must be a count, got {ramp_samples!r}")
     vin = np.asarray(vin, dtype=float)
     if vin.ndim != 1 or vin.size == 0 or not np.all(np.isfinite(vin)):
         raise ValueError("vin must be a finite one-dimensional record")
@@ -153,6 +162,9 @@ def simulate_locked(loop, vin, trace=False):
     loops = f0_ratio.size
     period = 1.0 / loop.fs
     half = period / 2
+    sampling = bool(ramp_samples)
+    if sampling and not (trace and scalar):
+        raise ValueError("ramp_samples needs trace=True and a single loop")
 
     # Ramp rate at I_osc, as in the free-running model
     f0 = f0_ratio * loop.fs
@@ -199,8 +211,31 @@ def simulate_locked(loop, vin, trace=False):
         mean_phase = np.zeros((loops, clocks))
         vtune = np.zeros((loops, clocks))
     dead_cycles = dead * loop.fs
+    if sampling:
+        grid = np.arange(ramp_samples) * (half / ramp_samples)
+        wrap_times = [[], []]
+        progress_samples = [[], []]
+        hold_samples = [[], []]
 
-    def run_half(slope, decay, noise):
+    def sample_ramps(origin, t, lane_step, live, wrapping, segment, start, at_start):
+        """Progress and dead time left of both lanes at the grid instants of one piece."""
+        for lane in range(2):
+            lower = t[0]
+            upper = lower + lane_step[lane]
+            inside = grid[(grid >= lower) & (grid < upper)]
+            if inside.size:
+                s = inside - lower
+                if live[lane]:
+                    piece = segment.take([lane])
+                    gained = rate[lane] * (piece.cycles(np.maximum(s, start[lane])) - at_start[lane])
+                    progress_samples[lane].append(np.minimum(phase[lane] + gained, 1.0))
+                else:
+                    progress_samples[lane].append(np.full(s.size, phase[lane]))
+                hold_samples[lane].append(np.maximum(hold[lane] - s, 0.0))
+            if wrapping[lane]:
+                wrap_times[lane].append(origin + upper)
+
+    def run_half(slope, decay, noise, origin=0.0):
         nonlocal phase, hold, toggle, wraps, detector, charge, across
         t = np.zeros(loops)
         done = np.zeros(loops, dtype=bool)
@@ -243,6 +278,8 @@ def simulate_locked(loop, vin, trace=False):
             step = np.where(wrapped, first, left)
             lane_step = step[owner]
             wrapping &= when <= lane_step
+            if sampling:
+                sample_ramps(origin, t, lane_step, live, wrapping, segment, start, at_start)
 
             # Advance both lanes and the filter to the event
             gained = np.where(live, rate * (segment.cycles(np.maximum(lane_step, start)) - at_start), 0.0)
@@ -277,7 +314,7 @@ def simulate_locked(loop, vin, trace=False):
         steer = np.concatenate([dout, dout]) ^ bool(chop)
         target = sign * drive[k] * gm_per_volt + offset_current - g2 * (2.0 * steer - 1.0)
         run_half(1 + side * sign * target / 2, side * sign * (sum_node - target) / 2,
-                 rng.standard_normal(loops) * noise_rms if noisy else quiet)
+                 rng.standard_normal(loops) * noise_rms if noisy else quiet, k * period)
         sum_node = target + (sum_node - target) * settle
 
         # CLK falls: every detector sees its reference edge
@@ -289,14 +326,23 @@ def simulate_locked(loop, vin, trace=False):
         sign = 1 - 2 * int(chop)
         target = sign * drive[k] * gm_per_volt + offset_current
         run_half(1 + side * sign * target / 2, side * sign * (sum_node - target) / 2,
-                 rng.standard_normal(loops) * noise_rms if noisy else quiet)
+                 rng.standard_normal(loops) * noise_rms if noisy else quiet, k * period + half)
         sum_node = target + (sum_node - target) * settle
 
     if not trace:
         return bits[0] if scalar else bits
     record = {"c": mean_phase, "vtune": vtune}
     if scalar:
-        return bits[0], {name: value[0] for name, value in record.items()}
+        record = {name: value[0] for name, value in record.items()}
+        if sampling:
+            record["wraps"] = tuple(np.array(times) for times in wrap_times)
+            record["ramp"] = {
+                "time": (np.arange(clocks)[:, None] * period
+                         + np.concatenate([grid, grid + half])[None, :]).ravel(),
+                "progress": np.array([np.concatenate(values) for values in progress_samples]),
+                "hold": np.array([np.concatenate(values) for values in hold_samples]),
+            }
+        return bits[0], record
     return bits, record
 
 

@@ -1,11 +1,15 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("loop_post", ROOT / "benches" / "loop_post.py")
+SCRIPT = ROOT / "benches" / "loop_post.py"
+SPEC = importlib.util.spec_from_file_location("loop_post", SCRIPT)
 loop_post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop_post)
 
@@ -14,6 +18,16 @@ VDD = 1.8
 SETTLE = 40
 COUNTED = 64
 TCLOCK0 = 2e-6
+
+
+def timing_node(time, wraps, dead=30e-9, top=VDD, trip=VDD - 0.88):
+    """Timing node held at top for dead after each wrap, then ramping straight down to trip
+    at the next wrap (before the first wrap, a ramp of the first cycle's length)."""
+    wraps = np.concatenate([[2 * wraps[0] - wraps[1]], wraps, [2 * wraps[-1] - wraps[-2]]])
+    cycle = np.clip(np.searchsorted(wraps, time, side="right") - 1, 0, wraps.size - 2)
+    start = wraps[cycle] + dead
+    fall = np.clip((time - start) / (wraps[cycle + 1] - start), 0.0, 1.0)
+    return top - (top - trip) * fall
 
 
 def square(time, edges_up, width, level=VDD):
@@ -30,7 +44,8 @@ def toggle_from(time, pulses, lag=0.4e-9):
     return state
 
 
-def record(c=0.34, difference=0.68, density=0.75, extra_toggle=None, slow_n=0.0, pull_in=None):
+def record(c=0.34, difference=0.68, density=0.75, extra_toggle=None, slow_n=0.0, pull_in=None,
+           bump=None):
     clocks = SETTLE + COUNTED + 1
     tend = TCLOCK0 + (clocks - 0.5) * TCLK
     time = np.arange(0, tend, 1e-9)
@@ -45,6 +60,10 @@ def record(c=0.34, difference=0.68, density=0.75, extra_toggle=None, slow_n=0.0,
         # both oscillators 0.1 cycle late until clock pull_in, as during a pull-in
         wraps_p = np.where(first < pull_in, wraps_p + 0.1 * TCLK, wraps_p)
         wraps_n = np.where(first < pull_in, wraps_n + 0.1 * TCLK, wraps_n)
+    if bump is not None:
+        # both oscillators' wraps just before CLK rising edge bump[0] late by bump[1] cycle
+        wraps_p = np.where(first == bump[0], wraps_p + bump[1] * TCLK, wraps_p)
+        wraps_n = np.where(first == bump[0], wraps_n + bump[1] * TCLK, wraps_n)
     wraps_p = wraps_p[wraps_p > 0]
     wraps_n = wraps_n[wraps_n > 0]
     pulsep = square(time, wraps_p, 5e-9)
@@ -61,7 +80,8 @@ def record(c=0.34, difference=0.68, density=0.75, extra_toggle=None, slow_n=0.0,
         if bit:
             dout[(time >= rising[k] + 1e-9) & (time < rising[k] + TCLK + 1e-9)] = VDD
     columns = {"time": time, "clk": clk, "dout": dout, "togglep": togglep, "togglen": togglen,
-               "pulsep": pulsep, "pulsen": pulsen, "vtune": np.full_like(time, 0.8)}
+               "pulsep": pulsep, "pulsen": pulsen, "vtune": np.full_like(time, 0.8),
+               "outp": timing_node(time, wraps_p), "outn": timing_node(time, wraps_n)}
     settings = {"vin": 0.01, "vdd": VDD, "tclk": TCLK, "tclock0": TCLOCK0,
                 "settle": SETTLE, "counted": COUNTED}
     return columns, settings
@@ -121,3 +141,85 @@ def test_short_window_fails():
     settings["counted"] = COUNTED + 8
     with pytest.raises(ValueError):
         loop_post.analyse(columns, settings)
+
+
+@pytest.mark.parametrize("edge, offset, counted", [(SETTLE + COUNTED, 4e-9, COUNTED - 1),
+                                                    (SETTLE, -1e-9, COUNTED)])
+def test_a_pulse_next_to_a_window_edge_keeps_a_clean_run(edge, offset, counted):
+    # P wraps 0.01 cycle before CLK rising, but the wrap at one window edge moves to offset
+    # from it, with its toggle edge
+    columns, settings = record(c=0.3, difference=-0.58, bump=(edge, 0.01 + offset / TCLK))
+    pulses = loop_post.waves.crossings(columns["time"], columns["pulsep"], VDD / 2)
+    edge_time = TCLOCK0 + edge * TCLK
+    assert np.min(np.abs(pulses - edge_time - offset)) < 1e-9
+    figures = loop_post.analyse(columns, settings)
+    assert figures["toggles_agree"] == 1
+    assert figures["toggles_p"] == figures["pulses_p"] == counted
+    assert figures["phase_locked"] == 1
+
+
+@pytest.mark.parametrize("shift", [0.02, -0.02])
+def test_spread_reads_the_worst_clock_either_way(shift):
+    # Both wraps before one counted clock come 0.02 cycle late (early). An oscillator at
+    # phase p there reads (1 - p) of that lower (higher) at that clock and p of it a clock
+    # earlier, so with P at 0.54 and N at 0.14 the mean moves by 0.66 and 0.34 of it.
+    figures = loop_post.analyse(*record(difference=0.4, bump=(SETTLE + 20, shift)))
+    assert figures["c_spread"] == pytest.approx(0.66 * 0.02, abs=3e-4)
+    assert figures["c_mean"] == pytest.approx(0.34, abs=1e-3)
+    assert figures["phase_locked"] == 1
+
+
+def test_cut_record_fails():
+    columns, settings = record()
+    keep = columns["time"] < TCLOCK0 + (SETTLE + COUNTED // 2) * TCLK
+    with pytest.raises(ValueError, match="expected 64"):
+        loop_post.analyse({name: value[keep] for name, value in columns.items()}, settings)
+
+
+def test_a_timing_node_without_ramps_fails():
+    columns, settings = record()
+    columns["outn"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(ValueError, match="no ramp"):
+        loop_post.analyse(columns, settings)
+
+
+def write_run(folder, settings=True, rows=None, garble=False):
+    if settings:
+        (folder / "loop_settings.txt").write_text(
+            f"vin 0.01 vdd {VDD} tclk {TCLK} tclock0 {TCLOCK0} settle {SETTLE} counted {COUNTED}\n")
+    if rows is None:
+        return
+    columns, _ = record()
+    data = np.column_stack([columns["time"]] + [columns[name] for name in loop_post.NAMES])[rows]
+    lines = [" time " + " ".join(loop_post.NAMES)] + [" ".join(f"{value:.9g}" for value in row) for row in data]
+    if garble:
+        lines[len(lines) // 2] = lines[len(lines) // 2][:12]
+    (folder / "loop_waves.txt").write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("damage, named", [
+    ("no settings", "loop_settings.txt"),
+    ("no waves", "loop_waves.txt"),
+    ("cut", "loop_waves.txt"),
+    ("garbled", "loop_waves.txt"),
+])
+def test_a_bad_run_fails_with_one_line(tmp_path, damage, named):
+    if damage == "no settings":
+        write_run(tmp_path, settings=False)
+    elif damage == "no waves":
+        write_run(tmp_path)
+    elif damage == "cut":
+        write_run(tmp_path, rows=slice(0, 90000, 7))
+    else:
+        write_run(tmp_path, rows=slice(0, 20000, 7), garble=True)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    message = result.stderr.strip().splitlines()
+    assert len(message) == 1, result.stderr
+    assert named in message[0]

@@ -1,11 +1,15 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("phaselock_post", ROOT / "benches" / "phaselock_post.py")
+SCRIPT = ROOT / "benches" / "phaselock_post.py"
+SPEC = importlib.util.spec_from_file_location("phaselock_post", SCRIPT)
 phaselock_post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(phaselock_post)
 
@@ -15,6 +19,16 @@ STEP = 80
 AFTER = 40
 TRAMP = 2e-6
 TCLOCK0 = 3e-6
+
+
+def timing_node(time, wraps, dead=30e-9, top=VDD, trip=VDD - 0.88):
+    """Timing node held at top for dead after each wrap, then ramping straight down to trip
+    at the next wrap (before the first wrap, a ramp of the first cycle's length)."""
+    wraps = np.concatenate([[2 * wraps[0] - wraps[1]], wraps, [2 * wraps[-1] - wraps[-2]]])
+    cycle = np.clip(np.searchsorted(wraps, time, side="right") - 1, 0, wraps.size - 2)
+    start = wraps[cycle] + dead
+    fall = np.clip((time - start) / (wraps[cycle + 1] - start), 0.0, 1.0)
+    return top - (top - trip) * fall
 
 
 def square(time, edges, width):
@@ -48,7 +62,8 @@ def record(lock_tau=6.0, start_error=0.2, overshoot=0.2, settled=0.34, wobble=0.
     columns = {"time": time, "clk": square(time, rising, TCLK / 2),
                "pulsep": square(time, wraps_p[wraps_p > 0], 5e-9),
                "pulsen": square(time, wraps_n[wraps_n > 0], 5e-9),
-               "togglep": np.zeros_like(time), "togglen": np.zeros_like(time), "vtune": vtune}
+               "togglep": np.zeros_like(time), "togglen": np.zeros_like(time), "vtune": vtune,
+               "outp": timing_node(time, wraps_p), "outn": timing_node(time, wraps_n)}
     settings = {"vdd": VDD, "tclk": TCLK, "tramp": TRAMP, "tclock0": TCLOCK0,
                 "stepclock": STEP, "after": AFTER}
     return columns, settings
@@ -92,3 +107,56 @@ def test_garbled_settings_fail(tmp_path):
     path.write_text("vdd 1.8 tclk 2e-6\n")
     with pytest.raises(ValueError):
         phaselock_post.read_settings(path)
+
+
+def test_cut_record_fails():
+    columns, settings = record()
+    keep = columns["time"] < TCLOCK0 + (STEP + AFTER // 2) * TCLK
+    with pytest.raises(ValueError, match="CLK rising edges"):
+        phaselock_post.analyse({name: value[keep] for name, value in columns.items()}, settings)
+
+
+def test_a_timing_node_without_ramps_fails():
+    columns, settings = record()
+    columns["outp"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(ValueError, match="no ramp"):
+        phaselock_post.analyse(columns, settings)
+
+
+def write_run(folder, settings=True, rows=None, garble=False):
+    if settings:
+        (folder / "phaselock_settings.txt").write_text(
+            f"vdd {VDD} tclk {TCLK} tramp {TRAMP} tclock0 {TCLOCK0} stepclock {STEP} after {AFTER}\n")
+    if rows is None:
+        return
+    columns, _ = record()
+    data = np.column_stack([columns["time"]] + [columns[name] for name in phaselock_post.NAMES])[rows]
+    lines = [" time " + " ".join(phaselock_post.NAMES)]
+    lines += [" ".join(f"{value:.9g}" for value in row) for row in data]
+    if garble:
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace(" ", " nan", 1)
+    (folder / "phaselock_waves.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage, named", [
+    ("no settings", "phaselock_settings.txt"),
+    ("no waves", "phaselock_waves.txt"),
+    ("cut", "phaselock_waves.txt"),
+    ("garbled", "phaselock_waves.txt"),
+])
+def test_a_bad_run_fails_with_one_line(tmp_path, damage, named):
+    if damage == "no settings":
+        write_run(tmp_path, settings=False)
+    elif damage == "no waves":
+        write_run(tmp_path)
+    elif damage == "cut":
+        write_run(tmp_path, rows=slice(0, 60000, 3))
+    else:
+        write_run(tmp_path, rows=slice(0, 20000, 3), garble=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT)], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    message = result.stderr.strip().splitlines()
+    assert len(message) == 1, result.stderr
+    assert named in message[0]

@@ -64,21 +64,93 @@ def count_between(events, start, stop):
     return int(np.count_nonzero((events >= start) & (events < stop)))
 
 
-def phases(wraps, instants):
-    """Phase in cycles (0 at a wrap) of an oscillator at each instant.
+RAMP_STEP = 0.01        # share of the swing between the two levels that place a ramp's start
+MAX_DEAD = 0.25         # share of a cycle; a longer dead window means the node never left reset
+MIN_SAMPLES = 4         # waveform points inside a cycle
 
-    The phase is the time since the last wrap over that cycle's own length, so it needs a
-    wrap on each side of every instant."""
+
+def cycle_ramp(time, node, start, stop, min_swing):
+    """Ramp of one cycle of a timing node that ramps down between wraps at start and stop.
+
+    Returns the ramp's start (where the node leaves its reset level), that level, and the
+    trip level (the node's lowest point before the next wrap). The node sits near vdda while
+    it is reset, so the start is found by extending the line through the ramp's crossings
+    one and two RAMP_STEP of the swing below the reset level back to that level. A level
+    just under the reset level would place the start late by the depth over the slope."""
+    first = np.searchsorted(time, start, side="right")
+    last = np.searchsorted(time, stop, side="left")
+    if last - first < MIN_SAMPLES:
+        raise ValueError(f"{last - first} waveform points in the cycle from {start:.9g} s to {stop:.9g} s")
+    times = np.concatenate([[start], time[first:last], [stop]])
+    values = np.concatenate([[np.interp(start, time, node)], node[first:last], [np.interp(stop, time, node)]])
+    peak = int(np.argmax(values))
+    top = values[peak]
+    bottom = float(np.min(values[peak:]))
+    swing = top - bottom
+    if not swing >= min_swing:
+        raise ValueError(f"the timing node swings {swing:.3g} V in the cycle from {start:.9g} s, "
+                         f"less than {min_swing:.3g} V: no ramp")
+    levels = []
+    for depth in (RAMP_STEP, 2 * RAMP_STEP):
+        level = top - depth * swing
+        below = np.flatnonzero(values[peak:] < level)
+        index = peak + int(below[0])
+        v0, v1 = values[index - 1], values[index]
+        t0, t1 = times[index - 1], times[index]
+        levels.append(t0 + (v0 - level) / (v0 - v1) * (t1 - t0))
+    ramp_start = max(2 * levels[0] - levels[1], times[peak])
+    if (ramp_start - start) / (stop - start) > MAX_DEAD:
+        raise ValueError(f"the ramp of the cycle from {start:.9g} s starts "
+                         f"{(ramp_start - start) / (stop - start):.3f} of a cycle after its wrap")
+    return ramp_start, float(top), bottom
+
+
+def ramp_phases(time, node, wraps, instants, period=None, min_swing=0.2):
+    """Phase in cycles (0 at a wrap) of an oscillator at each instant, from its timing node.
+
+    On the ramp the phase is d + q (1 - d), with q the node's fall from its reset level over
+    that cycle's whole fall to the trip level, and d the cycle's dead window (wrap to the
+    ramp's start) over its period. Inside the dead window it is the time since the wrap over
+    the period. This is the event model's phase (model/phaselock.py): the RZ DAC bends the
+    ramp in the data half, so the time since the wrap misreads it.
+
+    The dead window is timed against the cycle's own period, or against period when one is
+    given. The event model times it against the clock period, and with the RZ DAC a single
+    cycle can be 10 % longer or shorter than that, which moves the phase in and near the
+    dead window by d times as much. Each instant needs a wrap on either side. Returns the
+    phases and the d of each instant's cycle."""
+    time = np.asarray(time, dtype=float)
+    node = np.asarray(node, dtype=float)
     wraps = np.asarray(wraps, dtype=float)
     instants = np.asarray(instants, dtype=float)
-    if wraps.size < 2:
-        raise ValueError("at least two wraps are needed")
+    if time.shape != node.shape or time.ndim != 1 or time.size < 2:
+        raise ValueError("time and node must be one-dimensional records of one length")
+    if wraps.size < 2 or np.any(np.diff(wraps) <= 0):
+        raise ValueError(f"{wraps.size} wraps; at least two, rising, are needed")
+    if period is not None and not period > 0:
+        raise ValueError(f"period must be positive, got {period!r}")
+    if wraps[0] < time[0] or wraps[-1] > time[-1]:
+        raise ValueError("a wrap lies outside the record")
     after = np.searchsorted(wraps, instants, side="right")
     if np.any(after == 0) or np.any(after == wraps.size):
         raise ValueError("an instant is not bracketed by two wraps")
-    last = wraps[after - 1]
-    following = wraps[after]
-    return (instants - last) / (following - last)
+    phase = np.empty(instants.size)
+    dead = np.empty(instants.size)
+    cycles = {}
+    for index, (instant, cycle) in enumerate(zip(instants, after - 1)):
+        start, stop = wraps[cycle], wraps[cycle + 1]
+        if cycle not in cycles:
+            cycles[cycle] = cycle_ramp(time, node, start, stop, min_swing)
+        ramp_start, top, bottom = cycles[cycle]
+        length = stop - start if period is None else period
+        share = (ramp_start - start) / length
+        if instant < ramp_start:
+            phase[index] = (instant - start) / length
+        else:
+            fall = (top - np.interp(instant, time, node)) / (top - bottom)
+            phase[index] = share + min(max(fall, 0.0), 1.0) * (1 - share)
+        dead[index] = share
+    return phase, dead
 
 
 def mean_phase(phase_p, phase_n):
@@ -112,21 +184,44 @@ def settled_clock(distance, limit, hold):
     return first
 
 
+def toggle_window(pulses, start, stop, lag, early=5e-9):
+    """Edges of the span of toggle edges that belongs to the pulses in [start, stop).
+
+    A toggle edge belongs to the pulse it follows within lag (or leads by at most early), so
+    the span is [start, stop), moved past the toggle edge of a pulse just before start,
+    stretched over the toggle edge of the last pulse inside, and cut before the toggle edge
+    of a pulse just after stop."""
+    pulses = np.sort(np.asarray(pulses, dtype=float))
+    inside = pulses[(pulses >= start) & (pulses < stop)]
+    earlier = pulses[pulses < start]
+    later = pulses[pulses >= stop]
+    lower, upper = start, stop
+    if earlier.size:
+        lower = max(lower, earlier[-1] + lag)
+    if inside.size:
+        lower = min(lower, inside[0] - early)
+        upper = max(upper, inside[-1] + lag)
+    if later.size:
+        upper = min(upper, later[0] - early)
+    return lower, upper
+
+
 def unmatched_toggles(pulses, toggles, lag, early=5e-9, start=None, stop=None):
     """Toggle edges with no pulse near them, plus pulses with other than one toggle edge near
-    them, over [start, stop) of the pulses.
+    them, over the pulses in [start, stop) and the toggle edges that belong to them.
 
     A toggle edge belongs to a pulse when it lies from early before the pulse's mid-supply
     crossing to lag after it: the flop triggers low on a slow pulse edge, so its output can
     cross mid-supply a few ps before the pulse does."""
     pulses = np.sort(np.asarray(pulses, dtype=float))
     toggles = np.sort(np.asarray(toggles, dtype=float))
+    lower, upper = toggle_window(pulses, -np.inf if start is None else start,
+                                 np.inf if stop is None else stop, lag, early)
+    toggles = toggles[(toggles >= lower) & (toggles < upper)]
     if start is not None:
         pulses = pulses[pulses >= start]
-        toggles = toggles[toggles >= start - early]
     if stop is not None:
         pulses = pulses[pulses < stop]
-        toggles = toggles[toggles < stop + lag]
     first = np.searchsorted(toggles, pulses - early, side="left")
     within = np.searchsorted(toggles, pulses + lag, side="right") - first
     bad_pulses = int(np.count_nonzero(within != 1))
