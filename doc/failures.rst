@@ -259,3 +259,25 @@ phaselock run on 4a0530d puts the ss_cold pull-in at 121 clocks, so the loop ben
 settling clocks do not cover ss_cold on the present circuits. Not mended: a longer settle costs
 about 12 CPU-seconds a clock in every loop run, and a faster pull-in needs a smaller C1, which
 the 11 pF trial showed costs overshoot.
+
+Toggle window of the loop post script (fixed)
+---------------------------------------------
+
+Cause: see the open section above. A pulse 4 ns after the counted window took its toggle edge
+into the toggle window, which was the counted window shifted by 20 ns, and ``unmatched_toggles``
+let in the toggle edge of a pulse just before its start. Fix: ``tools/waves.py``
+``toggle_window`` places the toggle window from the counted pulses themselves. It starts after
+the toggle edge of the last pulse before the window and ends before the first pulse after it,
+and it stretches over the toggle edge of the last pulse inside. ``loop_post.py`` and
+``unmatched_toggles`` both use it. ``tests/test_loop_post.py`` and ``tests/test_flops_post.py``
+place a pulse 4 ns after the window and one 1 ns before it.
+
+Mean phase read from wrap times
+-------------------------------
+
+Cause: the loop and lock posts interpolated each oscillator's phase in time between its wraps.
+The RZ DAC changes the ramp's slope in the data half, so that reading was 0.03 to 0.06 cycle off
+peak to peak on the event model's own trace, and it ignored the dead window (findings 26 and 36
+in doc/design_review.rst). The ripple of c reported in doc/loop.rst was mostly this error. Fix:
+both posts read the phase from the timing nodes as the event model defines it (doc/loop.rst,
+Phase readout), tested against the model's c in ``tests/test_waves.py``.

@@ -20,10 +20,18 @@ def read_wrdata(path, names):
     header = lines[0].split()
     if len(header) != len(names) + 1:
         raise ValueError(f"{path}: header has {len(header)} columns, expected time and {len(names)}")
-    try:
-        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable row ({error})") from None
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names) + 1:
+            raise ValueError(f"{path}: line {number} has {len(fields)} fields, expected {len(names) + 1}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}: line {number} is not all numbers") from None
+    data = np.array(rows)
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names) + 1:
         raise ValueError(f"{path}: expected rows of {len(names) + 1} numbers")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
