@@ -282,3 +282,59 @@ ss_cold and ff_hot, with c = 0.333, 0.292 and 0.375. The pull-in at ss_cold is n
 slower than on ac23221, so 128 settling clocks with 8 of hold no longer cover it, and the
 ss_cold loop runs need a longer settle or a faster pull-in before they can count.
 
+
+Phase readout
+-------------
+
+The loop and lock posts read each oscillator's phase at CLK rising from its timing node
+(``outp``, ``outn``) and its wraps (the pulse's mid-supply rising crossings), as the event model
+(``model/phaselock.py``) defines it. On the ramp the phase is d_k + q (1 - d_k). Here q is the
+node's fall from its reset level as a share of that cycle's whole fall to the trip level, and
+d_k is the cycle's dead window, from the wrap to the ramp's start. Inside the dead window the
+phase is the time since the wrap. We place the ramp's start where the line through the ramp's
+crossings 1 % and 2 % of the swing below the reset level meets that level, so a rounded corner
+or a kick at the reset switch's turn-off does not move it. Both d_k and the time in the dead
+window are taken over the clock period, as the model takes them. With the RZ DAC a single cycle
+is up to about 10 % longer or shorter than the clock, and timing the dead window against the
+cycle's own period read c up to 0.002 off the model's trace.
+
+The earlier posts interpolated the phase in time between wraps. That misreads it once the RZ
+DAC bends the ramp in the data half (review finding 26), and it ignores the dead window
+(finding 36). ``tests/test_waves.py`` builds both timing nodes from the event model's own ramps
+with a 50 ns dead time at g = 0.25 and 0.46. The readout gives the model's c within 0.001 on
+every clock, including the 10 to 20 % of clocks that find N in its dead window. The time
+interpolation is 0.03 to 0.06 off the same trace, peak to peak.
+
+Both readouts were run on one lock run at tt on the circuits of commit 8c7a0a3 (``signoff sim
+signoff/frontend.toml phaselock --corner tt``, one thread, 2487 CPU-seconds beside six other
+simulations on 8 cores). The old one is ``benches/phaselock_post.py`` of that commit, and the
+new one that of the commit that adds this section, both run on the same waveform
+(``SIGNOFF_DIR=<run folder> python benches/phaselock_post.py``). Ripple is peak to peak and
+jitter rms over the 32 clocks before the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Readout
+     - lock_clocks
+     - c
+     - Ripple
+     - Jitter
+   * - Time between wraps (old)
+     - 36
+     - 0.333
+     - 0.045
+     - 0.018
+   * - Timing node (new)
+     - 20
+     - 0.338
+     - 0.014
+     - 0.0039
+
+The new ripple lies inside the event model's 0.010 to 0.015 for the built filter, so the 0.04
+to 0.05 reported above was the readout and not the lock. The jitter, 0.0039 rms, is still
+above the 0.002 line. The dead window was
+29.35 to 29.38 ns on every one of the 64 cycles read (32 of each oscillator), 0.0150 of a clock
+(0.0140 to 0.0162 of each cycle's own period, mean 0.0151). N was in its dead window at CLK
+rising on 2 of those 32 clocks. Timing the dead window against each cycle's own period gives
+the same c and ripple to 0.0002.
