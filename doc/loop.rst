@@ -308,7 +308,7 @@ interpolation is 0.03 to 0.06 off the same trace, peak to peak.
 Both readouts were run on one lock run at tt on the circuits of commit 8c7a0a3 (``signoff sim
 signoff/frontend.toml phaselock --corner tt``, one thread, 2487 CPU-seconds beside six other
 simulations on 8 cores). The old one is ``benches/phaselock_post.py`` of that commit, and the
-new one that of the commit that adds this section, both run on the same waveform
+new one that of commit c36ed60, which changes no circuit, both run on the same waveform
 (``SIGNOFF_DIR=<run folder> python benches/phaselock_post.py``). Ripple is peak to peak and
 jitter rms over the 32 clocks before the step.
 
