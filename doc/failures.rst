@@ -241,8 +241,8 @@ oscillator document, Matching, Drawn core):
 Open: the band still reaches -0.290 %, so the row stays in ``signoff/pending``. The trip device
 is three quarters of the remaining variance.
 
-Toggle window of the loop post script (open)
---------------------------------------------
+Toggle window of the loop post script (mended, see below)
+---------------------------------------------------------
 
 The ss_cold loop run at -10 mV read 257 toggle edges of P against 256 pulses, although every
 pulse had exactly one toggle edge 0.4 ns after it. P pulsed 4 ns after the counted window
@@ -250,6 +250,7 @@ closed, and ``loop_post.py`` counts toggle edges over the window shifted by 20 n
 pulse's edge was counted without its pulse and the clean run was voided. ``unmatched_toggles``
 in ``tools/waves.py`` filters its window the same way. Fix, not yet made: match each toggle edge
 to its pulse over the whole record and count only the pairs whose pulse lies in the window.
+The fix is described in the section of the same name further down.
 
 Settling of the ss_cold loop runs (open)
 ----------------------------------------
