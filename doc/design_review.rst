@@ -226,3 +226,115 @@ results table carries the sign-off figures.
        shortened by the filter preset, and each bench's ``minutes`` set from its measured
        wall time in a whole sign-off run.
      - CPU figures in ``doc/loop.rst``; CI wall time in the README.
+
+Review of the locked loop, the drawn core and the revised plan
+--------------------------------------------------------------
+
+The locked loop and the drawn core were read, run from a clean clone and timed, and the plan's
+revised Phase lock, Headroom, Budgets and CPU parts were worked again. The findings are numbered
+on from the table above (26 to 40).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26. The mean phase was interpolated in time between wraps, which misreads it by 0.03 to
+       0.06 cycle once the RZ DAC bends the ramp.
+     - major
+     - ``tools/waves.py`` ``ramp_phases`` reads each oscillator's phase from its timing node,
+       normalised over that cycle's own ramp. On one tt lock run the ripple of c read 0.045
+       peak to peak the old way and 0.014 the new way (``doc/loop.rst``, Phase readout).
+     - ``tests/test_waves.py`` against the event model's own c trace (within 0.001, where the
+       old readout misses by 0.032 to 0.064); ``lock_startup`` and ``lock_point`` in CI.
+   * - 27. Nothing tied the UP sources to the DN sinks, so the static balance spread c by
+       sigma 0.025, and a share of parts locked inside the 53 to 61 dB dip.
+     - blocker
+     - UP, DN and the offset come from one reference diode of long nfet units at moderate
+       inversion, the offset is one unit against three in each DN sink, and the pump currents
+       are steered, not switched (``doc/phase_lock.rst``).
+     - ``pump_spread`` (own row, ten samples at every corner, sigma at most 0.01) and
+       ``lock_point`` (own row, 0.32 to 0.36 at every corner).
+   * - 28. Power is 8.70 uW against a 6.7 uW plan.
+     - major against the budget
+     - Not mended in this step. The row's limit is 12 uW, and the oscillator core is drawn, so
+       its comparator and its MIM count change with a new layout only.
+     - ``power`` (pending while loop runs do not fit CI); the tt loop run of
+       ``doc/simulation.rst`` read 8.75 uW.
+   * - 29. The headroom bench held the timing nodes at vdd - 0.87 V, 0.14 V above the real
+       bottom of the ramp at ss_cold.
+     - minor
+     - The bench places them at a diode copy of the trip device on the comparator's sink less
+       the measured 65 mV overshoot, which lands within 4 mV of the oscillator bench's
+       ``ramp_depth_v`` at every corner. The cascodes keep 58 mV at ss_cold.
+     - ``headroom`` bench (``doc/headroom.rst``); ``ramp_depth_v`` of the oscillator bench.
+   * - 30. The pull-in had 5 % margin at ss_cold.
+     - major
+     - A preset from a replica of the lock sink drives C1 directly until an analog start-up
+       timer releases it, and a second timer doubles the pump currents during the pull-in
+       (``doc/phase_lock.rst``, Pull-in).
+     - ``lock_startup`` at every corner in CI; the 64-clock design target is tracked in
+       ``signoff/pending`` while it is missed.
+   * - 31. A loop run costs 65 to 90 CPU-minutes, so the main function is not signed off in CI.
+     - blocker
+     - Trapezoidal integration (0.76 of the CPU, toggle-clean on the flop bench at every
+       corner), a 72-clock settle and an inverter for the bench's capture flop. A run at tt now
+       costs 47 CPU-minutes, against a budget of 30 (``doc/simulation.rst``).
+     - Not covered in CI. The loop rows stay in ``signoff/pending`` with their full-length
+       records, and the loop bench's limit bounds CI's time.
+   * - 32. Open-item reasons quoted old runs.
+     - minor
+     - Each reason in ``signoff/pending`` now quotes the latest run by commit in one or two
+       sentences, and the history stays in ``doc/``.
+     - ``signoff/pending``, printed at the end of every CI run.
+   * - 33. A new user could not set up from the README.
+     - minor
+     - The Makefile builds and uses its own venv, the README gives the main job and the tests
+       as its two commands, and each long target states its run time and ``JOBS``. The post
+       scripts fail with one line on a missing, cut or garbled waveform.
+     - ``make test`` in ``.ci/run``; ``tests/test_loop_post.py``, ``tests/test_pair_post.py``.
+   * - 34. Nine loop runs on 8 cores take two loop-run times, and the budget had no measured
+       way to reach it.
+     - blocker
+     - CI is planned as twice a loop run plus 25 minutes. Each candidate was measured on a
+       16-clock cut of the loop deck with its toggle check before use (``doc/simulation.rst``).
+       On a 2-core machine the loop runs alone would take five rounds, which is recorded as a
+       risk.
+     - ``doc/simulation.rst``; CI wall time in the README.
+   * - 35. A preset that tracks the sink's threshold alone leaves 49 to 58 mV of vtune to slew.
+     - major
+     - The preset drives C1 directly through a follower, its PMOS switch is held off with
+       negative VGS in hold, the replica and follower are cut after release, and the pump
+       currents are doubled while the pull-in lasts (``doc/phase_lock.rst``).
+     - ``lock_startup``; ``hold_droop`` (own row, at most 0.1 % of f0 at every corner).
+   * - 36. A readout from the ramp alone is not the model's phase, since it misses the dead
+       window.
+     - major
+     - The readout is d_k + q(1 - d_k) on the ramp and the time since the wrap inside the dead
+       window, with d_k measured on each cycle (29.4 ns, 0.015 of a clock, at tt).
+     - ``tests/test_waves.py`` with a 50 ns dead window and clocks that land in it.
+   * - 37. The static pump balance missed the locked c by 0.044, likely the DN switches' charge
+       injection.
+     - major
+     - The four switches of a pump are one device, the currents are steered to a dump node
+       that a follower holds at vtune, and cascodes hold every copy's drain at the diode's.
+     - ``lock_point`` from the phaselock runs at every corner; ``pump_spread``.
+   * - 38. One command for the loop and the model couples their failures.
+     - major
+     - Belongs with the model, which is not built yet. The rule is written into the ``model``
+       item of ``signoff/pending``.
+     - Later work (pending).
+   * - 39. The loop's density depends on the integration method by 0.023 at ff_hot.
+     - major
+     - A reference run (gear, reltol 1e-5, 2 ns maximum step, ff_hot, +10 mV) beside the
+       candidates, each held to the reference's density within one count of 256
+       (``doc/simulation.rst``).
+     - ``doc/simulation.rst``, Reference and candidates.
+   * - 40. The DC transfer bends between the rows' inputs.
+     - major for SNDR
+     - Belongs with the model: a transistor DC transfer at tt and ff_hot over nine inputs
+       against the model's, recorded outside CI.
+     - Later work (pending, with the model).
