@@ -4,7 +4,7 @@ flops: the retimer's kit flops against the oscillator pulses, open loop
 .param tclk = 1.953125u
 .param tramp = 2u
 .param tclock0 = 4u
-.param tend = {tclock0 + 24*tclk}
+.param tend = {tclock0 + 60*tclk}
 
 * supply ramp, no operating point
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
@@ -43,7 +43,7 @@ cupn upn 0 1f
 cdnn dnn 0 1f
 
 * Solver settings for the kit flops, the same as the loop's (doc/simulation.rst)
-.options method=gear reltol=1e-4 chgtol=1e-16 klu bypass=1
+.options method=trap reltol=1e-4 chgtol=1e-16 klu bypass=1
 .tran 20n {tend} 0 100n uic
 .csparam vdd={vdd}
 .csparam tclock0={tclock0}

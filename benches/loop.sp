@@ -5,7 +5,7 @@ loop: whole front end on transistors from a supply ramp, DC input {vin}
 .param tclk = 1.953125u
 .param tramp = 10u
 .param tclock0 = 12u
-.param settle = 128
+.param settle = 72
 .param counted = 256
 .param tend = {tclock0 + (settle + counted + 0.5)*tclk}
 
@@ -32,13 +32,15 @@ vcode tcode 0 0
 
 xdut inp inn clk chop ibias testen tcode dout togglep togglen vdda vddd 0 frontend
 
-* next stages: a capture flop on DOUT, the test-mode counter's inputs on the toggles
-xcapture clk dout 0 0 vbench vbench captured sky130_fd_sc_hd__dfxtp_1
+* next stages: the capture flop's D pin on DOUT, the test-mode counter's inputs on the toggles
+* An inverter stands in for the capture flop, whose clock pin on the 5 ns CLK source cost
+* about 40 timepoints a clock for a figure no row reads.
+xcapture dout 0 0 vbench vbench captured sky130_fd_sc_hd__inv_1
 xloadp togglep 0 0 vbench vbench togglepload sky130_fd_sc_hd__inv_1
 xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 
 * Solver settings for the kit flops: see the flop bench and doc/simulation.rst.
-.options method=gear reltol=1e-4 chgtol=1e-16 klu bypass=1
+.options method=trap reltol=1e-4 chgtol=1e-16 klu bypass=1
 .tran 20n {tend} 0 100n uic
 .csparam vin={vin}
 .csparam vdd={vdd}

@@ -39,7 +39,7 @@ xloadp togglep 0 0 vbench vbench togglepload sky130_fd_sc_hd__inv_1
 xloadn togglen 0 0 vbench vbench togglenload sky130_fd_sc_hd__inv_1
 
 * Solver settings for the kit flops, the same as the loop's (doc/simulation.rst)
-.options method=gear reltol=1e-4 chgtol=1e-16 klu bypass=1
+.options method=trap reltol=1e-4 chgtol=1e-16 klu bypass=1
 .tran 20n {tend} 0 100n uic
 .csparam vdd={vdd}
 .csparam tclk={tclk}
