@@ -259,3 +259,22 @@ phaselock run on 4a0530d puts the ss_cold pull-in at 121 clocks, so the loop ben
 settling clocks do not cover ss_cold on the present circuits. Not mended: a longer settle costs
 about 12 CPU-seconds a clock in every loop run, and a faster pull-in needs a smaller C1, which
 the 11 pF trial showed costs overshoot.
+
+Loop run over its CPU budget (open)
+-----------------------------------
+
+A loop run of 72 settling and 256 counted clocks at tt took 47 CPU-minutes (8.4 CPU-seconds a
+clock) with trapezoidal integration, against a budget of 30 (5.4 a clock). The kit flops still
+need chgtol 1e-16, and their switching at each pulse and each CLK edge takes most of the 1566
+timepoints a clock. Cutting the RZ-enable delay saves 8 % only by breaking its timing, and one
+delay cell in place of the four buffers saved 1 %, because its slow stages take as many points.
+Not mended: the remaining levers are in the oscillator cell's pulse stage or a cheaper flop model,
+neither of which was tried.
+
+Trapezoidal integration adopted before its reference run (open)
+---------------------------------------------------------------
+
+The reference loop run (gear, reltol 1e-5, 2 ns cap, ff_hot, +10 mV) needs about two and a half
+CPU-hours and had not finished when the benches moved to trap, which read 0.7148 there. Fix,
+not yet made: compare the two within one count of 256 once the reference is in, and move to the
+next candidate (trap with a 10 ns cap) if trap misses.

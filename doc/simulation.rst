@@ -233,3 +233,232 @@ reltol 1e-3 is five times cheaper but flips the toggle flops ten times in 24 clo
 trtol = 1 removes the flips at about the cost of the present setting and moves the period by
 1 %, and reltol 3e-4 saves a third of the points but moves the period by 0.5 %. None of them
 halves the cost of a loop run, so the benches stay at reltol 1e-4.
+
+Trapezoidal integration and fewer events
+----------------------------------------
+
+Every deck with kit flops (``benches/loop.sp``, ``benches/flops.sp``, ``benches/phaselock.sp``)
+now runs
+
+::
+
+   .options method=trap reltol=1e-4 chgtol=1e-16 klu bypass=1
+   .tran 20n {tend} 0 100n uic
+
+and the loop bench settles 72 clocks before its 256 counted clocks. The runs below were made on
+the circuits of commit 8c7a0a3 (the retimer and oscillator are unchanged since), one thread
+each, with other simulations on the machine, through a scratch configuration that includes
+``signoff/frontend.toml`` and adds copies of the loop deck with other options and ``rusage all``
+after ``run``. CPU is ngspice's own analysis time.
+
+Reference and candidates
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference is the loop deck with gear, reltol 1e-5 and a 2 ns maximum step, at ff_hot and
++10 mV, with 80 settling clocks (ff_hot locks at clock 63) and 256 counted
+(``signoff sim CONFIG loopref --corner ff_hot --at vin=0.01``). Each candidate is the same deck
+with its own options, and must read the reference's density within one count of 256.
+
+.. list-table:: ff_hot, +10 mV, 80 settling and 256 counted clocks, chgtol 1e-16, KLU, bypass
+   :header-rows: 1
+
+   * - Setting
+     - Density (ones of 256)
+     - c
+     - Power (uW)
+     - Toggles agree, locked
+     - CPU (s)
+     - Accepted, rejected points
+   * - gear, reltol 1e-5, 2 ns cap (reference)
+     - running at the time of writing
+     -
+     -
+     -
+     -
+     -
+   * - trap, reltol 1e-4, 100 ns cap (the benches now)
+     - 0.7148 (183)
+     - 0.373
+     - 10.21
+     - 1, 1
+     - 2650
+     - 517,113, 223,009
+   * - gear, reltol 1e-4, 100 ns cap (the earlier setting)
+     - running at the time of writing
+     -
+     -
+     -
+     -
+     -
+
+The reference started first and needs about two and a half CPU-hours, so it had not finished
+when this was written, and neither had the earlier setting's run, which was started later to
+leave room for the cut runs. Their folders are ``build/speed/run_ref`` and ``build/speed/run_gear``
+of the working tree that made them. Trap is adopted on the evidence there is. On the shorter cut
+of finding 39 (80 settling and 128 counted clocks, ff_hot, +10 mV) gear with a 2 ns cap read 92
+ones of 128, trap 91 and gear with the 100 ns cap 94, so trap stood one count of 128 from the
+finer run and the earlier setting two. If the reference puts trap more than one count of 256
+away, the setting must change again. The next candidates in cost are trap with a 10 ns cap
+(10 % more CPU on the cut) and gear at reltol 2e-4 (about 0.8 of gear's CPU, clean on the flop
+bench).
+
+Probing the step, the 16-clock cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cut is the loop deck with 8 settling and 8 counted clocks at tt and 0 mV (supply ramp, 16.5
+clocks, no lock yet), as in the profile above. Each timepoint after the first two clocks is
+given to the last edge (CLK rising, CLK falling, a pulse of P or N) less than 100 ns before it,
+or else to the quiet part of the clock. Each row changes one thing against the first.
+
+.. list-table:: 16-clock loop cut at tt, 0 mV, chgtol 1e-16, KLU, bypass, every run with its toggles agreeing
+   :header-rows: 1
+
+   * - Change
+     - Accepted, rejected points
+     - CPU (s), of it loading (s)
+     - Points a clock: CLK rising, CLK falling, P, N, quiet
+   * - gear, reltol 1e-4, 100 ns cap, the retimer and bench as they were
+     - 36,226, 15,641
+     - 174 (110)
+     - 2183: 381, 375, 626, 542, 260
+   * - capture flop of the bench replaced by an inverter on DOUT
+     - 35,497, 15,379
+     - 172 (110)
+     - 2142: 371, 334, 628, 558, 252
+   * - RZ-enable flop clocked by CLK directly, no delay (timing not met, cost bound only)
+     - 33,453, 14,275
+     - 156 (99)
+     - 2017: 289, 288, 624, 560, 256
+   * - the four clkbuf_1 replaced by one clkdlybuf4s50_1
+     - 35,816, 15,489
+     - 181 (115)
+     - 2153: 389, 333, 629, 545, 258
+   * - itl4 = 30
+     - 36,226, 15,641
+     - 188 (120)
+     - the same points as the first row
+   * - trap
+     - 25,115, 10,768
+     - 132 (86)
+     - 1507: 273, 223, 413, 429, 170
+   * - trap, 10 ns cap
+     - 27,989, 10,463
+     - 145 (93)
+     - 1631: 276, 227, 423, 416, 288
+   * - trap, 2 ns cap
+     - 43,272, 9810
+     - 205 (134)
+     - 2268: 300, 267, 434, 370, 898
+   * - trap and the inverter for the capture flop (the benches now)
+     - 24,237, 10,354
+     - 141 (90)
+     - 1493: 258, 214, 440, 415, 166
+
+The machine was shared, so CPU moves by about 8 % from run to run (itl4 = 30 gave exactly the
+same timepoints in 8 % more time). Loading the matrix, most of it the kit flops, is about two
+thirds of the time in every row. The rejected points come from the truncation-error check, not
+from Newton failures, since a larger iteration limit changed nothing.
+
+Trapezoidal integration is the one large saving: 0.70 of the points and 0.76 of the CPU. A
+shorter step cap costs it again, 10 % at 10 ns and 55 % at 2 ns, nearly all in the quiet part of
+each clock. In the 2 ns run the two oscillators stayed in step through the whole cut (DOUT low
+throughout), after the same first three pulses as every other row, so the loop's start from the
+symmetric ramp is delicate at 0 mV, and the cut runs are compared by their cost alone.
+
+The retimer switches little that it does not need. The RZ-enable delay of four clkbuf_1 costs
+about 90 points at each CLK edge, because the buffers and the enable flop's clock switch in a
+burst of their own after the other flops. Taking it out saves 8 % of the points but breaks the
+enable's timing (finding 22 of doc/design_review.rst). One delay cell (clkdlybuf4s50_1, 0.43 ns
+in the tt Liberty against about 0.24 ns for the chain) saved the falling-edge half only, 1 % in
+all, because its slow inner stages took as many points at the rising edge, so the chain stays.
+The chop path (buf_1 and two buf_2) switches every eighth clock, and every other cell carries
+the function. The bench's capture flop had its clock on the 5 ns CLK source and nothing reads its
+output, so an inverter on DOUT now stands for its D pin, which saves 2 % of the points.
+
+About 250 points follow each pulse's rising edge within a nanosecond and about 230 come with its
+fall 29 ns later. The toggle flop, the detector's flops and the oscillator's own pulse stage
+switch together there, and the oscillator cell was not tried on a scratch copy.
+
+Flop bench at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flop bench now runs 60 clocks at every corner with the new setting. It was run on commit
+1d06885 with ``signoff sim build/speed/speed.toml flops --corner tt,ss_cold,ff_hot -j 1`` (the
+scratch configuration only adds patience, and the bench is the committed one), one corner after
+the other. Time is wall time on one core beside two other runs.
+
+.. list-table:: Flop bench, 60 clocks, trap, reltol 1e-4, chgtol 1e-16, KLU, bypass
+   :header-rows: 1
+
+   * - Corner
+     - Pulses P, N
+     - Toggle faults
+     - Timepoints written
+     - Time (s)
+   * - tt
+     - 58, 56
+     - 0
+     - 86,218
+     - 404
+   * - ss_cold
+     - 28, 26
+     - 0
+     - 60,237
+     - 297
+   * - ff_hot
+     - 107, 105
+     - 0
+     - 122,158
+     - 649
+
+The bench's ``minutes`` stays at 45, four times the longest corner here.
+
+Whole loop runs
+~~~~~~~~~~~~~~~
+
+Both runs use the committed loop deck of commit 1d06885 with ``rusage all`` added after
+``run``, through the scratch configuration (``signoff sim build/speed/speed.toml loopnew --corner
+tt --at vin=0``), on one thread beside two other runs. Points a clock count the accepted
+timepoints after the first two clocks. CPU a clock divides the whole run, supply ramp included,
+by 334.5 clocks.
+
+.. list-table:: Whole loop runs, 72 settling and 256 counted clocks, trap
+   :header-rows: 1
+
+   * - Corner, input
+     - Density (ones of 256)
+     - c
+     - Power (uW)
+     - Toggles agree, locked
+     - CPU (s)
+     - CPU a clock (s)
+     - Points a clock: all, CLK rising, CLK falling, P, N, quiet
+   * - tt, 0 mV
+     - 0.4883 (125)
+     - 0.325
+     - 8.75
+     - 1, 1
+     - 2817
+     - 8.4
+     - 1566: 304, 265, 444, 386, 167
+   * - ff_hot, +10 mV
+     - running at the time of writing
+     -
+     -
+     -
+     -
+     -
+     -
+
+The tt run had 513,805 accepted and 218,927 rejected timepoints, 64 % of its time loading the
+matrix. Against the gear runs of 128 or 160 settling clocks (about 2300 points and 11 CPU-seconds
+a clock), a clock costs 0.68 of the points and 0.76 of the CPU, and the run is 334 clocks
+instead of 384 or more.
+
+The budget of 30 CPU-minutes a loop run (5.4 CPU-seconds a clock) is not reached. The best
+figure is 47 CPU-minutes at tt, 8.4 CPU-seconds a clock. What was tried: trapezoidal
+integration (the one large saving), a larger Newton iteration limit (no change), shorter step
+caps (dearer), cutting the RZ-enable delay (8 % if removed outright, which breaks its timing, and
+1 % with one delay cell) and the bench's capture flop (2 %). The rest of each clock is the kit
+flops' own switching at chgtol 1e-16, around each pulse and each CLK edge, which the design
+needs.
