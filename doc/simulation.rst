@@ -256,7 +256,8 @@ Reference and candidates
 
 The reference is the loop deck with gear, reltol 1e-5 and a 2 ns maximum step, at ff_hot and
 +10 mV, with 80 settling clocks (ff_hot locks at clock 63) and 256 counted
-(``signoff sim CONFIG loopref --corner ff_hot --at vin=0.01``). Each candidate is the same deck
+(``signoff sim build/speed/speed.toml loopref --corner ff_hot --at vin=0.01``, the scratch
+configuration being ``build/speed/speed.toml``). Each candidate is the same deck
 with its own options, and must read the reference's density within one count of 256.
 
 .. list-table:: ff_hot, +10 mV, 80 settling and 256 counted clocks, chgtol 1e-16, KLU, bypass
@@ -306,7 +307,8 @@ Probing the step, the 16-clock cut
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cut is the loop deck with 8 settling and 8 counted clocks at tt and 0 mV (supply ramp, 16.5
-clocks, no lock yet), as in the profile above. Each timepoint after the first two clocks is
+clocks, no lock yet), as in the profile above, run one at a time with ``signoff sim
+build/speed/speed.toml CUT --corner tt --at vin=0``. Each timepoint after the first two clocks is
 given to the last edge (CLK rising, CLK falling, a pulse of P or N) less than 100 ns before it,
 or else to the quiet part of the clock. Each row changes one thing against the first.
 
