@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv test pytest signoff pending loop loop-corners lock tables study study-lock headroom crossings layout
+.PHONY: venv test pytest signoff pending loop loop-typical loop-corners lock tables study study-lock headroom crossings layout
 
 venv: $(VENV)/installed
 

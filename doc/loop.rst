@@ -46,8 +46,8 @@ bench trusts no count across one. Both are why the figure is voided rather than 
 Simulation settings
 -------------------
 
-The deck runs with ``method=gear reltol=1e-4 chgtol=1e-16 bypass=1`` and KLU, a 20 ns step and a 100 ns
-maximum step. ``doc/simulation.rst`` gives the reason and the search that chose it.
+The deck runs with ``method=trap reltol=1e-4 chgtol=1e-16 bypass=1`` and KLU, a 20 ns step and a 100 ns
+maximum step (gear until commit 1d06885, so the runs recorded below used gear). ``doc/simulation.rst`` gives the reason and the search that chose it.
 
 Recorded runs of the locked loop
 --------------------------------

@@ -5,9 +5,10 @@ Every deck that simulates kit flops runs with
 
 ::
 
-   .options method=gear reltol=1e-4 chgtol=1e-16 klu bypass=1
+   .options method=trap reltol=1e-4 chgtol=1e-16 klu bypass=1
 
-and a 100 ns maximum step. This page records why.
+and a 100 ns maximum step. This page records why. The sections up to the last one were run
+with gear integration, which the decks used until the last section's change to trapezoidal.
 
 The fault
 ---------

@@ -25,41 +25,7 @@ inp, inn ---+--> input chopper --> PMOS pair --> sump, sumn --> NMOS mirrors -->
 
 ## Status
 
-The phase lock (a phase-frequency detector per oscillator against CLK falling
-in the retimer, the `phase_lock` cell with its pumps, the lock-point offset and
-a 16 pF, 1.5 Mohm filter) pulls in from a supply ramp within 121 clocks at
-every corner (ss_cold is the slowest). The vcm replica stacks a tail unit, the pair's device and a
-sum-node diode, so the Gm stage keeps its headroom at the skewed crossings
-(`doc/crossings.rst`). The oscillator core is drawn by a gdstk script
-(`layout/oscillator_pair.py`, 291.6 by 63.3 um, 18,454 um^2), is DRC and LVS
-clean, and is simulated extracted in both configurations.
-
-The whole loop is not signed off in CI. A loop run costs 65 to 90 CPU-minutes
-(128 settling and 256 counted clocks), which CI's budget cannot hold for nine
-runs, so the loop rows stand in `signoff/pending` with the runs made outside
-CI (`make loop`, `make loop-corners`, `doc/loop.rst`). The model, the
-test-mode logic and its flow, and the datasheet are not built yet.
-
-The table comes from `build/signoff/frontend/spec/table.md` of `.ci/run` on a
-clean clone of commit 4a0530d (2026-12-22, 4541 s of CI wall time on 8 cores
-shared with seven loop runs made at the same time, verdicts SIGNOFF PASS for
-`oscillator_pair` and SIGNOFF OPEN for `frontend`). Later commits change docs,
-the README and the reasons in `signoff/pending` only. signoff's table labels
-the front end's rows "schematic"; the oscillator pair in them is the extracted
-layout (`[[cell]]` with its layout key), and every other block is a schematic.
-
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| pair_linearity (oscillator_pair) | at most 2 % | met at all three corners | | extracted | met |
-| oscillator_linearity | at most 2 % | 0.972 % | ff_hot | extracted core | met |
-| gm_offset, 10 samples | at most 200 uV | 49.2 uV | tt sample 4 | schematic | met |
-| input_noise, estimate from .noise | at most 6 uVrms | 5.643 uVrms | ff_hot | schematic | met |
-| lock_startup | at most 128 clocks | 121 | ss_cold | extracted core in the loop | met |
-| lock_stability | at most 30 % | 16.6 % | tt | extracted core in the loop | met |
-| toggle_faults (own row, flop bench) | 0 | 0 | all corners | schematic | met |
-| oscillator_mismatch (own row), 10 samples | mean +- 3 sigma within +-0.25 % | -0.262 % | tt | extracted | missed, pending |
-| loop_typical, loop_density, power | | | | | not measured in CI (runs end at the 15-minute limit), pending; outside CI see `doc/loop.rst` |
-| model_sndr, model_agreement, logic and flow rows, stretch rows | | | | | not built, pending |
+STATUS_PLACEHOLDER
 
 ## Tools
 
@@ -72,18 +38,29 @@ everything that failed is on the list of open items in `signoff/pending`.
 
 ## Commands
 
+The Makefile builds its own Python venv (`build/venv`, from `requirements.txt`) on first use,
+so a new checkout needs only the tools above. The two main commands are:
+
 ```
-make test        # pytest, then the layout and signoff run on both configurations, then the open items
-make layout      # draws the oscillator core into build/layout/oscillator_pair.gds
-make loop        # the whole loop at typical, full length, at loop_typical's inputs (not run by CI)
-make loop-corners  # loop_density's inputs at every corner, full length (not run by CI)
-make lock        # the phaselock bench at every corner
-make crossings   # each block's shortest bench at the crossings of the ranges (doc/crossings.csv)
-make study-lock  # the quantizer study with the phase lock (doc/quantizer.rst)
+make loop        # the main job: the whole loop on transistors at typical, one run (VIN=0.0 by default), about 50 minutes on one core
+make test        # the tests: pytest, the layout, signoff run on both configurations, then the open items (CI_TIME_PLACEHOLDER)
 ```
 
-`.ci/run` installs what these need (a Python venv from `requirements.txt`)
-and runs `make test`.
+The other targets, none of which CI runs:
+
+```
+make loop-typical   # loop_typical's three inputs at typical, JOBS at a time (default 3): about 50 minutes with JOBS=3
+make loop-corners   # loop_density's two inputs at every corner, JOBS at a time: about 100 minutes with JOBS=3, 55 with JOBS=6
+make lock           # the phaselock bench at every corner, JOBS at a time: about 35 minutes with JOBS=3
+make headroom       # operating point and margins at tt, ss_cold and ff_hot: a minute
+make crossings      # each block's shortest bench at the crossings of the ranges (doc/crossings.csv): about two hours
+make study-lock     # the quantizer study with the phase lock (doc/quantizer.rst)
+make layout         # draws the oscillator core into build/layout/oscillator_pair.gds: seconds
+```
+
+The times are for runs on this project's 8-core machine with other runs beside them. A loop run
+takes one core, so `JOBS` above the free cores only queues runs. `.ci/run` installs what these
+need and runs `make test`.
 
 ## Layout of the repository
 
