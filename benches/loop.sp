@@ -5,7 +5,9 @@ loop: whole front end on transistors from a supply ramp, DC input {vin}
 .param tclk = 1.953125u
 .param tramp = 10u
 .param tclock0 = 12u
-.param settle = 72
+* The pull-in takes up to 120 clocks (ss_cold, phaselock bench on commit 926dfef),
+* so the settle covers it and the 8 clocks that the post script checks before the count.
+.param settle = 136
 .param counted = 256
 .param tend = {tclock0 + (settle + counted + 0.5)*tclk}
 

@@ -10,7 +10,7 @@ them. A capture flop loads DOUT, and kit inverters load the two toggles as the t
 will.
 
 The phase lock pulls in from the ramp while the first clocks run. Clocks 0 to ``settle`` - 1
-(128) settle, and the next 256 are counted. The slowest pull-in, at ss_cold, took 105 clocks on commit ac23221 and 121 in CI on 4a0530d. The deck writes the waveforms it needs, and
+(136) settle, and the next 256 are counted. The slowest pull-in, at ss_cold, took 105 clocks on commit ac23221, 121 in CI on 4a0530d and 120 with trapezoidal integration on 926dfef. The deck writes the waveforms it needs, and
 ``loop_post.py`` reads them and prints:
 
 .. list-table::
