@@ -253,11 +253,13 @@ on from the table above (26 to 40).
    * - 27. Nothing tied the UP sources to the DN sinks, so the static balance spread c by
        sigma 0.025, and a share of parts locked inside the 53 to 61 dB dip.
      - blocker
-     - UP, DN and the offset come from one reference diode of long nfet units at moderate
-       inversion, the offset is one unit against three in each DN sink, and the pump currents
-       are steered, not switched (``doc/phase_lock.rst``).
-     - ``pump_spread`` (own row, ten samples at every corner, sigma at most 0.01) and
-       ``lock_point`` (own row, 0.32 to 0.36 at every corner).
+     - Not mended in the circuit. Steered pumps with UP, DN and the offset from one reference
+       diode of long nfet units, the offset one unit against three in each DN sink, gave
+       sigma(c) = 0.003 on the static balance at every corner but did not lock in the loop
+       (``doc/phase_lock.rst``). The lock point on the present pumps reads 0.329, 0.285 and
+       0.384 at tt, ss_cold and ff_hot.
+     - Open item ``matched_pumps``. The rows ``pump_spread`` and ``lock_point`` come with the
+       matched pumps.
    * - 28. Power is 8.70 uW against a 6.7 uW plan.
      - major against the budget
      - Not mended in this step. The row's limit is 12 uW, and the oscillator core is drawn, so
@@ -273,16 +275,17 @@ on from the table above (26 to 40).
      - ``headroom`` bench (``doc/headroom.rst``); ``ramp_depth_v`` of the oscillator bench.
    * - 30. The pull-in had 5 % margin at ss_cold.
      - major
-     - A preset from a replica of the lock sink drives C1 directly until an analog start-up
-       timer releases it, and a second timer doubles the pump currents during the pull-in
-       (``doc/phase_lock.rst``, Pull-in).
-     - ``lock_startup`` at every corner in CI; the 64-clock design target is tracked in
-       ``signoff/pending`` while it is missed.
+     - Not mended. The present lock pulls in within 20, 120 and 91 clocks at tt, ss_cold and
+       ff_hot with trapezoidal integration, and the loop bench settles 136 clocks to cover it.
+       A preset from a replica of the lock sink with a pump boost, tried with the steered
+       pumps, did not lock by clock 120 (``doc/phase_lock.rst``).
+     - ``lock_startup`` at every corner in CI; open item ``pull_in_64``.
    * - 31. A loop run costs 65 to 90 CPU-minutes, so the main function is not signed off in CI.
      - blocker
      - Trapezoidal integration (0.76 of the CPU, toggle-clean on the flop bench at every
-       corner), a 72-clock settle and an inverter for the bench's capture flop. A run at tt now
-       costs 47 CPU-minutes, against a budget of 30 (``doc/simulation.rst``).
+       corner) and an inverter for the bench's capture flop. A run at tt now costs 47
+       CPU-minutes with a 72-clock settle, against a budget of 30, and about 55 with
+       the 136 clocks that the present pull-in needs (``doc/simulation.rst``).
      - Not covered in CI. The loop rows stay in ``signoff/pending`` with their full-length
        records, and the loop bench's limit bounds CI's time.
    * - 32. Open-item reasons quoted old runs.
@@ -306,10 +309,12 @@ on from the table above (26 to 40).
      - ``doc/simulation.rst``; CI wall time in the README.
    * - 35. A preset that tracks the sink's threshold alone leaves 49 to 58 mV of vtune to slew.
      - major
-     - The preset drives C1 directly through a follower, its PMOS switch is held off with
-       negative VGS in hold, the replica and follower are cut after release, and the pump
-       currents are doubled while the pull-in lasts (``doc/phase_lock.rst``).
-     - ``lock_startup``; ``hold_droop`` (own row, at most 0.1 % of f0 at every corner).
+     - Tried with the steered pumps: a follower drove C1 to the replica, its PMOS switch was
+       held off with negative VGS in hold, and the replica and follower were cut after release.
+       The replica left 72 mV at ss_cold and 65 mV at ff_hot, as the finding predicts, and the
+       loop did not lock in time (``doc/phase_lock.rst``). Not in the circuit.
+     - Open item ``pull_in_64``; ``hold_droop`` (own row, at most 0.1 % of f0 at every corner)
+       holds the present hold.
    * - 36. A readout from the ramp alone is not the model's phase, since it misses the dead
        window.
      - major
@@ -319,9 +324,10 @@ on from the table above (26 to 40).
    * - 37. The static pump balance missed the locked c by 0.044, likely the DN switches' charge
        injection.
      - major
-     - The four switches of a pump are one device, the currents are steered to a dump node
-       that a follower holds at vtune, and cascodes hold every copy's drain at the diode's.
-     - ``lock_point`` from the phaselock runs at every corner; ``pump_spread``.
+     - Tried with the steered pumps (the four switches of a pump one device, the currents
+       steered to a dump node that a follower holds at vtune, cascodes on every copy); not in
+       the circuit, since those pumps did not lock in the loop.
+     - Open item ``matched_pumps``.
    * - 38. One command for the loop and the model couples their failures.
      - major
      - Belongs with the model, which is not built yet. The rule is written into the ``model``
