@@ -1,63 +1,124 @@
-* Common-mode phase lock: two charge pumps, the lock-point offset and the loop filter
+* Common-mode phase lock: two steered charge pumps, the lock-point offset, the filter and its start-up preset
 .subckt phase_lock upp dnp upn dnn testen vbn vbp vtune vdda vss
 
-* pump reference, I_cp = 12 nA
-* 0.12 of a vbp unit (pfet_01v8_lvt W=12.7 L=4 at 100 nA)
-xp_ref nref vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
-* NMOS diode of the pump mirror; L=8 keeps the DN sinks' match to the UP sources under 2 %
-xn_ref nref nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
-* test mode pulls the mirror gate to vss, so the DN sinks and the offset carry nothing and vtune holds
-xn_hold nref testen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* pump reference, about 20 nA
+xp_ref ncas vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
+* reference diode, three units under a cascode diode
+* A unit is a string of two nfet_01v8 W=0.84 L=20 (the kit's longest bin) at about 7 nA, in
+* moderate inversion, 34 um^2. Every current of the pumps is a copy of this diode, so UP, DN and
+* the offset track one device. A DN sink is ten times the area of the earlier L=8 sinks, which
+* holds sigma(c) under 0.01 (doc/phase_lock.rst).
+xn_ref1a nref nref ref1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_ref1b ref1m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_ref2a nref nref ref2m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_ref2b ref2m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_ref3a nref nref ref3m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_ref3b ref3m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* Each branch's cascode holds its units' drains at the diode's, since in moderate inversion
+* drain-induced barrier lowering moved the copies by up to 13 % against it without them.
+xn_cas_ref ncas ncas nref vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* test mode pulls the reference to vss, so every pump path and the offset carry nothing
+xn_hold nref testen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_holdc ncas testen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* UP sources, 12 nA each, straight from vbp like the reference
-xp_upp supp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
-xp_upn supn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
+* UP mirror: three units feed a PMOS diode, copied 1:1 into each UP source
+xn_feed1a cfeed nref feed1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_feed1b feed1m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_feed2a cfeed nref feed2m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_feed2b feed2m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_feed3a cfeed nref feed3m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_feed3b feed3m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_cas_feed pcas ncas cfeed vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* strings of two pfet_01v8_lvt W=3 L=20 at 20 nA, moderate inversion, 120 um^2 like a DN sink
+xp_diodea diodem pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp_diodeb pref pref diodem vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp_cas_diode pcas pcas pref vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp_uppa uppm pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp_uppb cupp pref uppm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp_cas_upp supp pcas cupp vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp_upna upnm pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp_upnb cupn pref upnm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xp_cas_upn supn pcas cupn vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
-* DN sinks, 12 nA each, the reference diode repeated
-xn_dnp sdnp nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
-xn_dnn sdnn nref vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=8 as=0.3799 ad=0.3799 ps=3.2 pd=3.2
+* DN sinks, three units each
+xn_dnp1a cdnp nref dnp1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnp1b dnp1m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnp2a cdnp nref dnp2m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnp2b dnp2m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnp3a cdnp nref dnp3m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnp3b dnp3m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_cas_dnp sdnp ncas cdnp vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnn1a cdnn nref dnn1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnn1b dnn1m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnn2a cdnn nref dnn2m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnn2b dnn2m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnn3a cdnn nref dnn3m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_dnn3b dnn3m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_cas_dnn sdnn ncas cdnn vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
-* pump switches, small for the least charge injection
-* The UP switches are nfet_01v8_lvt: their source sits at vtune, up to 1.1 V, and they still
-* get 0.5 V of gate drive at ss_cold. The DN switches see vtune only on their drain, so they
-* are nfet_01v8 with L=2, which keeps their leakage down.
+* lock-point offset, one unit, a third of a DN sink
+* Locked to CLK falling alone the mean phase would sit at c = 0.5. With matched pumps the
+* charge balance gives c = 0.5 - I_off/(2 I_DN) = 1/3 (doc/phase_lock.rst).
+xn_offseta coffset nref offsetm vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_offsetb offsetm nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_cas_offset offset ncas coffset vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xs_offset vtune run offset vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* steering switches, four alike a pump
+* The sources never stop. Each is steered either to vtune or to dump, which a follower holds
+* at vtune, so the nodes under the switches never swing and share no charge with vtune. Each
+* switch turns off as its partner turns on, so the partner takes the other's channel charge.
+* nfet_01v8_lvt keeps 0.5 V of gate drive with vtune at 1.1 V at ss_cold.
 xs_upp vtune upp supp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_uppd dump uppb supp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_dnp vtune dnp sdnp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_dnpd dump dnpb sdnp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xs_upn vtune upn supn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_dnp vtune dnp sdnp vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_dnn vtune dnn sdnn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_upnd dump upnb supn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_dnn vtune dnn sdnn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xs_dnnd dump dnnb sdnn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* lock-point offset, about 0.2 I_cp from the pump's own mirror, always on outside test mode
-* Locked to CLK falling alone the mean phase would sit at c = 0.5. This sink asks each clock
-* for net UP from the two pumps, which moves the lock point down towards c = 0.34. The pumps'
-* own up/down mismatch adds to it, so the length was set from locked runs: L=8 gave c = 0.281
-* at tt, L=11 gave 0.285 to 0.339 over the corners, and L=14 gives 0.298 at ss_cold and 0.373
-* at ff_hot, inside the 0.29 to 0.40 that the lock study allows.
-* A switch on run opens it in hold.
-xs_offset vtune run offset vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xn_offset offset nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* steering complements, minimum inverters
+xp_invup uppb upp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_invup uppb upp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_invdp dnpb dnp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_invdp dnpb dnp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_invun upnb upn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_invun upnb upn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_invdn dnnb dnn vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_invdn dnnb dnn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* hold pull-ups: in test mode the nodes under the DN and offset switches go to vdda, so each
-* switch is held off by -vtune of gate drive. At VGS = 0 they leaked 0.6 pA each at ff_hot.
-xp_holdp sdnp run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp_holdn sdnn run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xp_holdo offset run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* dump follower, a five-transistor amplifier with its output on its inverting input
+* It only has to supply the mean of the dump current (the offset current, about 7 nA), so its
+* tail is two units' worth. The 0.45 pF on dump holds it within about 15 mV of vtune through
+* an UP pulse, and its offset of a few mV moves under 0.1 fC a clock.
+xn_tail dtail nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xn_inp dmir vtune dtail vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn_inn dump dump dtail vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_mir dmir dmir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_out dump dmir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xc_dump dump vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* hold pull-ups: in test mode the nodes under every switch go to vdda, so each switch is held
+* off by -vtune of gate drive. They are long, because at L=0.15 their own leakage into the UP
+* and DN nodes put UP 9 % above DN at ff_hot.
+xp_holdup supp run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_holdun supn run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_holddp sdnp run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_holddn sdnn run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_holdo offset run vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * run = not testen, for the offset switch and the hold pull-ups
 xp_run run testen vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xn_run run testen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * loop filter: R in series with C1; the lock sinks' gates (0.9 pF) are C2
-* Kv is about 4.5 MHz/V at tt (measured in the loop). The pull-in from the supply preset is
-* slew-limited at 2 I_cp / C1, and the lock point spreads over 0.75 to 0.94 V across the
-* corners, so C1 is kept to 16 pF, which slews about 3 mV a clock. R = 1.5 Mohm puts the
-* crossover near 1.6e5 rad/s, the zero four times lower and the gate pole 4.5 times higher.
-* With 11 pF the zero sat only 2.7 times lower and vtune overshot a current step by 33 % at
-* ff_hot (doc/failures.rst).
+* Kv is about 4.5 MHz/V at tt (measured in the loop). C1 = 16 pF slews about 3 mV a clock
+* at 20 nA. R = 1.5 Mohm puts the crossover near 1.6e5 rad/s, the zero four times lower and
+* the gate pole 4.5 times higher. With 11 pF the zero sat only 2.7 times lower and vtune
+* overshot a current step by 33 % at ff_hot (doc/failures.rst).
 * 1.5 Mohm: 2000 ohm/sq, weff 0.271 um at w=0.35, so l=203.3 um
 xr_zero vtune filter vss sky130_fd_pr__res_xhigh_po_0p35 l=203.3
-* C1 is split between vdda (four 30 x 30 units) and vss (five 28.5 x 28.5 units), so the supply
-* ramp presets the filter to 0.47 vdd, midway between the lock points at ss_cold (0.58 vdd)
-* and ff_hot (0.38 vdd).
 xc1a1 filter vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1a2 filter vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc1a3 filter vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -67,4 +128,27 @@ xc1b2 filter vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b3 filter vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b4 filter vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 xc1b5 filter vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+
+* start-up timer
+* 20 nA from vbp into 0.45 pF crosses the first inverter about 20 us after the bias comes up.
+* The first inverter is long, because its input crosses mid-rail over several microseconds.
+xp_timer timer vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
+xc_timer timer vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xp_tinv1 starting timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_tinv1 starting timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_tinv2 started starting vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_tinv2 started starting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* filter preset: a replica of one side's lock sink, fed from vbp until the timer releases it
+* The replica's feed is cut after release, so it costs nothing in operation. The preset switch
+* is a PMOS whose gate sits at vdda after release, so it is held off by vdda - vtune.
+xp_repfeed repfeed vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50.8 l=4 as=14.73 ad=14.73 ps=102.18 pd=102.18
+xp_repon replica started repfeed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_rep1 replica replica repa vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_rep2 repa replica vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_rep3 replica replica repb vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_rep4 repb replica vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_rep5 replica replica repc vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_rep6 repc replica vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xp_preset filter started replica vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends phase_lock

@@ -1,0 +1,77 @@
+pumps: static currents of the two charge pumps and the offset, the lock point from their balance, and the filter preset at start-up
+* signoff supplies the cells and models
+
+* vtune held near each corner's lock value (0.94, 0.85 and 0.75 V at 1.62, 1.8 and 1.98 V)
+.param vhold = {0.85 - 0.5*(vdd - 1.8)}
+
+* bench supply: DC for the operating points, a 10 us ramp for the start-up transient
+vsupply vdda 0 dc {vdd} pwl(0 0 10u {vdd})
+ibias vdda ibias dc 500n pwl(0 0 10u 500n)
+xbias ibias vbp vbn vcas vcm vdda 0 bias
+xlock upp dnp upn dnn testen vbn vbp vtune vdda 0 phase_lock
+
+* detector outputs and TESTEN as bench sources, all low
+vupp upp 0 0
+vdnp dnp 0 0
+vupn upn 0 0
+vdnn dnn 0 0
+vtest testen 0 0
+
+* vtune holder, cut for the transient by raising rhold
+vtune hold 0 {vhold}
+rhold hold vtune 1
+* the two lock sinks' gates, 0.9 pF
+cgates vtune 0 0.9p
+
+.csparam vdd={vdd}
+
+.control
+* vectors die with their plot, so each sink current travels as a variable
+op
+let sink = -i(vtune)
+set off = "$&sink"
+alter vupp = $&vdd
+op
+let sink = -i(vtune)
+set upp = "$&sink"
+alter vupp = 0
+alter vdnp = $&vdd
+op
+let sink = -i(vtune)
+set dnp = "$&sink"
+alter vdnp = 0
+alter vupn = $&vdd
+op
+let sink = -i(vtune)
+set upn = "$&sink"
+alter vupn = 0
+alter vdnn = $&vdd
+op
+let sink = -i(vtune)
+set dnn = "$&sink"
+
+* each path's current, from the change in vtune's sink current
+let i_off = $off
+let i_upp = $off - $upp
+let i_dnp = $dnp - $off
+let i_upn = $off - $upn
+let i_dnn = $dnn - $off
+
+* balance, with the oscillators' phase difference spread evenly over the cycle:
+* U (1 - c)^2 - D c^2 = 2 I_off (doc/phase_lock.rst)
+let up = i_upp + i_upn
+let dn = i_dnp + i_dnn
+let c_static = (up - 2*i_off)/(up + sqrt(up*up - (up - dn)*(up - 2*i_off)))
+let i_upp_na = i_upp*1e9
+let i_dnp_na = i_dnp*1e9
+let i_upn_na = i_upn*1e9
+let i_dnn_na = i_dnn*1e9
+let i_off_na = i_off*1e9
+echo "i_upp_na = $&i_upp_na"
+echo "i_dnp_na = $&i_dnp_na"
+echo "i_upn_na = $&i_upn_na"
+echo "i_dnn_na = $&i_dnn_na"
+echo "i_off_na = $&i_off_na"
+echo "c_static = $&c_static"
+.endc
+.end
