@@ -6,7 +6,7 @@ phaselock: pull-in of the common-mode phase lock from a supply ramp, then a step
 .param tramp = 10u
 .param tclock0 = 12u
 .param stepclock = 112
-.param after = 40
+.param after = 48
 .param tstep = {tclock0 + (stepclock + 0.75)*tclk}
 .param tend = {tclock0 + (stepclock + after + 0.5)*tclk}
 * 5 % of the 0.65 uA oscillator current, added to both oscillators

@@ -133,22 +133,35 @@ xc1b5 filter vss sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 * 20 nA from vbp into 0.45 pF crosses the first inverter about 20 us after the bias comes up.
 * The first inverter is long, because its input crosses mid-rail over several microseconds.
 xp_timer timer vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
-xc_timer timer vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc_timer timer vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xp_tinv1 starting timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xn_tinv1 starting timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xp_tinv2 started starting vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xn_tinv2 started starting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* filter preset: a replica of one side's lock sink, fed from vbp until the timer releases it
-* The replica's feed is cut after release, so it costs nothing in operation. The preset switch
-* is a PMOS whose gate sits at vdda after release, so it is held off by vdda - vtune.
-xp_repfeed repfeed vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50.8 l=4 as=14.73 ad=14.73 ps=102.18 pd=102.18
+* filter preset: a replica of one string of a lock sink at a third of one side's tt lock current
+* (0.47 uA), buffered onto C1 until the timer releases it
+* The diode alone pulls C1 in with a time constant of several microseconds and never got there
+* from the 0.9 V that the supply ramp leaves on C1 at ff_hot, so a follower drives C1. The
+* replica's feed and the follower's tail are cut after release, so they cost nothing in operation.
+* about 135 nA from vbp: pfet_01v8_lvt W=17 L=4 against the vbp unit's 12.7/4 at 100 nA,
+* trimmed to 0.85 V at tt
+xp_repfeed repfeed vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=4 as=4.93 ad=4.93 ps=34.58 pd=34.58
 xp_repon replica started repfeed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xn_rep1 replica replica repa vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 xn_rep2 repa replica vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xn_rep3 replica replica repb vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xn_rep4 repb replica vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xn_rep5 replica replica repc vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xn_rep6 repc replica vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
-xp_preset filter started replica vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* preset follower, about 1 uA from two vbn devices at a third of a bias string's length
+xn_ptail ptail vbn ptailon vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_ptail2 ptail vbn ptailon vss sky130_fd_pr__nfet_01v8 w=0.55 l=16 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
+xn_pton ptailon starting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_pinp pmir replica ptail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_pinn pout pout ptail vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp_pmir pmir pmir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xp_pout pout pmir vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* preset switch, a PMOS whose gate sits at vdda after release, so it is held off by vdda - vtune
+* The follower's output is pulled to vss after release. Left floating it rose to vdda and the
+* switch leaked 1.7 nA into C1 at ff_hot at VGS = 0.
+xn_poff pout started vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_preset filter started pout vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends phase_lock
