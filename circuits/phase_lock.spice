@@ -3,6 +3,11 @@
 
 * pump reference, about 20 nA
 xp_ref ncas vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
+* pull-in boost: a second reference device doubles every pump current, the offset with them,
+* until the second timer ends it. The lock point is a ratio of these currents, so only the
+* slew and the loop gain change.
+xp_boost boostsw vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.52 l=4 as=0.4408 ad=0.4408 ps=3.62 pd=3.62
+xp_booston ncas boosted boostsw vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * reference diode, three units under a cascode diode
 * A unit is a string of two nfet_01v8 W=0.84 L=20 (the kit's longest bin) at about 7 nA, in
 * moderate inversion, 34 um^2. Every current of the pumps is a copy of this diode, so UP, DN and
@@ -138,6 +143,14 @@ xp_tinv1 starting timer vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 a
 xn_tinv1 starting timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xp_tinv2 started starting vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xn_tinv2 started starting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* boost timer, a few nA from vbp into 0.29 pF, ending the boost about 35 clocks after the ramp
+xp_timer2 timer2 vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xc_timer2 timer2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xp_tinv3 boosting timer2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_tinv3 boosting timer2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xp_tinv4 boosted boosting vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xn_tinv4 boosted boosting vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * filter preset: a replica of one string of a lock sink at a third of one side's tt lock current
 * (0.47 uA), buffered onto C1 until the timer releases it
