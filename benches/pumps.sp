@@ -8,7 +8,9 @@ pumps: static currents of the two charge pumps and the offset, the lock point fr
 vsupply vdda 0 dc {vdd} pwl(0 0 10u {vdd})
 ibias vdda ibias dc 500n pwl(0 0 10u 500n)
 xbias ibias vbp vbn vcas vcm vdda 0 bias
-xlock upp dnp upn dnn testen vbn vbp vtune vdda 0 phase_lock
+xlock upp dnp upn dnn testen vbn vbp vtune vlock 0 phase_lock
+* ammeter on the block's supply
+vmeter vdda vlock 0
 
 * detector outputs and TESTEN as bench sources, all low
 vupp upp 0 0
@@ -49,6 +51,8 @@ alter vdnn = $&vdd
 op
 let sink = -i(vtune)
 set dnn = "$&sink"
+let supply = i(vmeter)*1e9
+set supply = "$&supply"
 
 * each path's current, from the change in vtune's sink current
 let i_off = $off
@@ -73,5 +77,22 @@ echo "i_upn_na = $&i_upn_na"
 echo "i_dnn_na = $&i_dnn_na"
 echo "i_off_na = $&i_off_na"
 echo "c_static = $&c_static"
+echo "lock_supply_na = $supply"
+
+* start-up: supply ramp with no operating point, vtune free on the sinks' gates
+alter rhold = 1e12
+tran 0.2u 150u uic
+let half = $&vdd/2
+meas tran release when v(xlock.started)=$&half rise=1 td=8u
+meas tran boost_end when v(xlock.boosted)=$&half rise=1 td=8u
+meas tran preset_v find v(xlock.filter) at=$&release
+let preset_release_us = release*1e6
+let boost_end_us = boost_end*1e6
+echo "preset_release_us = $&preset_release_us"
+echo "boost_end_us = $&boost_end_us"
+echo "preset_v = $&preset_v"
+set wr_singlescale
+set wr_vecnames
+wrdata pumps_startup.txt v(vdda) v(xlock.timer) v(xlock.started) v(xlock.timer2) v(xlock.boosted) v(xlock.replica) v(xlock.filter) v(vtune)
 .endc
 .end

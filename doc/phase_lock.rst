@@ -1,0 +1,217 @@
+Phase lock
+==========
+
+``circuits/phase_lock.spice`` holds the mean phase c of the two oscillators at CLK rising near
+1/3 of a cycle. Each oscillator has a three-state phase-frequency detector in the retimer (UP
+set by CLK falling, DN by the oscillator's pulse, both cleared once both are set), and each
+detector drives one charge pump. A constant offset sink pulls vtune down every clock, so the
+pumps must deliver net UP, which puts the lock point below c = 1/2. The filter is R = 1.5 Mohm
+in series with C1 = 16 pF, with the lock sinks' gates (0.9 pF) as C2, as before
+(``doc/loop.rst``).
+
+This version derives UP, DN and the offset from one reference diode, steers the pump currents
+instead of switching them, presets C1 from a replica of the lock sink at start-up, and doubles
+the pump currents for the first part of the pull-in. The ports are unchanged.
+
+Static balance
+--------------
+
+Take oscillator i at phase phi_i at CLK rising. At CLK falling it sits at phi_i + 1/2, so its
+wrap follows CLK falling by e_i = 1/2 - phi_i of a period T (with f0 = fs). For e_i > 0 the
+detector gives an UP pulse of e_i T, for e_i < 0 a DN pulse of -e_i T (the wrap came first), and
+the clear pulse is common to both and cancels with matched pumps. With c the mean phase and d
+half the phase difference (phi_P = c + d, phi_N = c - d), the charge into vtune in one clock is
+
+    Q / T = I_UP,P max(e_P, 0) - I_DN,P max(-e_P, 0) + I_UP,N max(e_N, 0) - I_DN,N max(-e_N, 0) - I_off
+
+with e_P = 1/2 - c - d and e_N = 1/2 - c + d. With matched pumps (every UP and DN equal to I),
+Q = 0 gives
+
+    c = 1/2 - I_off / (2 I)
+
+whatever d is. The offset is one unit against three in each DN sink, so c = 1/3.
+
+With mismatch the balance depends on d, which the modulator moves over the whole cycle. Taking
+d evenly spread over a cycle, the mean of max(e, 0) is (1 - c)^2 / 2 and that of max(-e, 0) is
+c^2 / 2, so with U = I_UP,P + I_UP,N and D = I_DN,P + I_DN,N
+
+    U (1 - c)^2 - D c^2 = 2 I_off,    c = (U - 2 I_off) / (U + sqrt(U^2 - (U - D)(U - 2 I_off)))
+
+which the pumps bench evaluates. Near c = 1/3 a relative error u in U moves c by 0.22 u, an
+error in D by -0.056 times its size, and an error in I_off by -0.17 times its size. The form
+c = 0.25 + (0.5 I_UP - I_off) / (2 I_DN) quoted in finding 27 gives the same c for matched
+pumps, but it does not follow from the detector's pulses and weighs UP and DN errors as 0.25
+and -0.09.
+
+Pumps
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Devices
+     - Current (tt)
+     - Reason
+   * - reference
+     - pfet_01v8_lvt 1.52/4 from vbp into three units under a cascode diode (nfet_01v8 0.84/4)
+     - 19.9 nA
+     - every pump current is a copy of this diode
+   * - unit
+     - two nfet_01v8 W=0.84 L=20 in series (33.6 um^2)
+     - 6.6 nA
+     - moderate inversion at the kit's longest bin; three units are ten times the area of
+       the earlier L=8 DN sink
+   * - DN sink (each pump)
+     - three units and a cascode
+     - 19.9 nA
+     - the same device as the reference
+   * - offset
+     - one unit and a cascode
+     - 6.6 nA
+     - a whole-unit third of a DN sink at the same length
+   * - UP feed
+     - three units and a cascode into a PMOS diode (two pfet_01v8_lvt W=3 L=20 in series) under
+       a cascode diode (pfet_01v8_lvt 3/4)
+     - 19.9 nA
+     - ties UP to the same reference
+   * - UP source (each pump)
+     - the PMOS string and a cascode
+     - 19.9 nA
+     - 1:1 copy of the PMOS diode
+   * - switches
+     - four nfet_01v8_lvt 0.42/0.15 a pump: UP and DN to vtune, and their complements to dump
+     - 
+     - alike, so UP and DN inject alike
+   * - dump follower
+     - five-transistor amplifier, tail nfet_01v8 0.84/20 from the reference, 0.45 pF on dump
+     - about 13 nA
+     - holds dump at vtune
+
+The cascodes hold every copy's drain at the diode's. Without them the copies sat at vtune or
+vdda - vtune while the diodes sat at their own gate voltage, and in moderate inversion the
+drain-induced barrier lowering put UP 13 % above DN at ff_hot (static c = 0.373).
+
+The sources never stop. An inverter gives each detector output its complement, and the
+complement steers the current to dump, which a follower holds at vtune. The nodes under the
+switches therefore stay near vtune whether a pump is on or off, and share no charge with vtune
+when a switch closes. With switched sources (as before) the node under an UP switch charged
+towards vdda and the node under a DN switch discharged to vss between pulses, and closing the
+switch dumped C (vdda - vtune) or C vtune into vtune every clock. With 3 fF and 20 nA this is as
+large as a third of the pump's charge a clock, and it changes sign between ss_cold and ff_hot.
+A switch opens as its partner closes, so the partner takes most of its channel charge, and all
+four switches of a pump are the same device, so what is left is the same for UP and DN.
+
+In one clock the dump node gives up the DN current of a pump whose UP is on and takes the UP
+current of a pump whose DN is on, so the follower supplies the mean, which equals the offset
+current when locked. During an UP pulse of 0.16 T the 0.45 pF holds dump within about 15 mV.
+
+The static figures of the pumps bench (``signoff sim signoff/frontend.toml pumps``, vtune held
+at 0.94, 0.85 and 0.75 V) on commit 6de5fca:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UP (each)
+     - DN (each)
+     - offset
+     - c_static
+   * - tt
+     - 19.87 nA
+     - 19.88 nA
+     - 6.64 nA
+     - 0.3330
+   * - ss_cold
+     - 17.77 nA
+     - 18.13 nA
+     - 6.06 nA
+     - 0.3284
+   * - ff_hot
+     - 21.41 nA
+     - 21.42 nA
+     - 7.16 nA
+     - 0.3329
+
+UP falls 2 % short of DN at ss_cold, where vdda - vtune leaves the UP cascode little headroom.
+
+Hold
+----
+
+With TESTEN high the retimer holds both detectors cleared, the reference diode and its cascode
+are pulled to vss, so no pump or offset current flows, and five pull-ups take the nodes under the
+UP, DN and offset switches to vdda, so every switch on vtune sits at VGS = -vtune. The pull-ups
+are pfet_01v8 0.42/2. At L = 0.15 their leakage at VGS = 0 in normal operation put about 1 nA
+into the UP and DN nodes at ff_hot, which moved UP 9 % above DN. The preset switch is a PMOS with
+its gate at vdda after release, and its other side is pulled to vss, so it too is held off by
+vdda - vtune in hold.
+
+Pull-in
+-------
+
+The lock point in vtune spreads with the oscillator: about 0.937 V at ss_cold, 0.849 V at tt and
+0.751 V at ff_hot, where one side's lock sink carries about 0.65, 0.47 and 0.31 uA. The supply
+ramp used to leave C1 at 0.47 vdd (0.76, 0.85 and 0.93 V), 180 mV from the lock at both ends,
+and the pumps slew 2 I_cp / C1, about 2.5 mV a clock, which took 121 clocks at ss_cold.
+
+A replica of one string of a lock sink at 0.157 uA (a third of one side's tt lock current) from
+vbp gives the sink's threshold at each corner, and a follower with about 1 uA of tail drives C1
+to it directly. Through R the filter would take 24 us. A diode alone on C1 never reached its
+value at ff_hot, because the supply ramp couples C1 up to 0.9 V and the diode's pull-down fades
+as it gets close. The replica follows the sink's threshold but not the oscillator's spread, so
+it leaves tens of millivolts at the ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C1 at release
+     - lock vtune
+     - left to slew
+     - release
+     - boost ends
+   * - tt
+     - 0.840 V
+     - 0.849 V
+     - 9 mV
+     - 16.5 us
+     - 75.7 us
+   * - ss_cold
+     - 0.861 V
+     - 0.937 V
+     - 76 mV
+     - 17.5 us
+     - 100.7 us
+   * - ff_hot
+     - 0.818 V
+     - 0.751 V
+     - 67 mV
+     - 15.0 us
+     - 54.3 us
+
+(start-up transient of the pumps bench with vtune on the sinks' gates alone, commit 6de5fca;
+times from the start of the 10 us supply ramp).
+
+At 2.5 mV a clock 76 mV is 30 clocks of slew before the 33 to 36 clocks of phase capture seen at
+tt, so the preset alone reaches about 64 clocks. To take the rest, a second reference device
+beside ``xp_ref`` doubles the reference current until a second timer ends it, which doubles every
+pump current and the offset with them. The lock point is a ratio of those currents, so it does
+not move, and the loop gain doubles only during the pull-in: with the zero then eight times below
+crossover and the gate pole 2.25 times above it, the phase margin stays near 40 degrees after the
+sampling delay. The step of ``lock_stability`` comes after the boost has ended.
+
+Both timers are MIM capacitors charged from vbp (1.52/4 into 0.29 pF for the preset, 0.42/8 into
+0.29 pF for the boost), each read by a long inverter (0.42/4) and a minimum one. There is no
+clocked logic. After release the timers sit at vdda with no current, the replica's feed and the
+follower's tail are cut, and the follower's output is pulled to vss. The block draws about 1 uA
+more during the preset and nothing extra afterwards. The pumps bench's start-up transient prints
+``preset_release_us``, ``boost_end_us`` and ``preset_v``, and writes ``pumps_startup.txt`` with
+both timers, both release signals, the replica, C1 and vtune.
+
+Power
+-----
+
+In operation the block draws the reference (20 nA), the UP feed (20 nA), one pump current a
+pump (the UP source feeds the DN sink through dump when both are off), the offset (6.6 nA) and
+the dump follower (13 nA), about 100 nA or 0.18 uW at 1.8 V, against 0.06 uW for the switched
+pumps. The pumps bench prints the block's own supply current as ``lock_supply_na``.
