@@ -259,3 +259,45 @@ phaselock run on 4a0530d puts the ss_cold pull-in at 121 clocks, so the loop ben
 settling clocks do not cover ss_cold on the present circuits. Not mended: a longer settle costs
 about 12 CPU-seconds a clock in every loop run, and a faster pull-in needs a smaller C1, which
 the 11 pF trial showed costs overshoot.
+
+Pump copies off their diode by drain voltage (mended)
+-----------------------------------------------------
+
+The first steered pumps copied one reference diode without cascodes. The diodes sat at their
+own gate voltage while the DN sinks sat at vtune and the UP sources at vdda - vtune, and in
+moderate inversion drain-induced barrier lowering moved the copies with that difference: the
+pumps bench read UP 24.4 nA against DN 21.5 nA at ff_hot (static c = 0.373 against 0.338 at tt).
+Fix: a cascode on every copy and a cascode diode over each reference diode, so each copy's drain
+sits at its diode's. UP and DN then agreed within 0.1 % at tt and ff_hot (``doc/phase_lock.rst``).
+
+Hold pull-ups leaking into the pumps (mended)
+---------------------------------------------
+
+With the cascodes in, UP still read 9 % above DN at ff_hot (22.3 against 20.5 nA). The hold
+pull-ups on the UP and DN nodes were pfet_01v8 0.42/0.15 at VGS = 0, which leak about 1 nA each at
+ff_hot, into the UP node (adding to UP) and into the DN node (taking from DN). Fix: L = 2 for the
+five pull-ups and the two reference pull-downs, which brought static c to 0.333 at ff_hot.
+
+Kit's longest transistor bin (mended)
+-------------------------------------
+
+The first pump units were nfet_01v8 W=0.7 L=50, which ngspice rejected with "could not find a
+valid modelname": the continuous models that signoff loads stop at L = 20 um. Fix: each unit is
+two W=0.84 L=20 devices in series, and the PMOS string is two W=3 L=20.
+
+Replica diode too weak to preset C1 (mended)
+--------------------------------------------
+
+A replica of the lock sink fed from vbp and switched straight onto C1 left C1 at 0.848 V at
+ff_hot against the replica's 0.81 V. The supply ramp couples C1 up to 0.90 V through its vdda
+half, and the diode's pull-down fades as it nears its own voltage (several microseconds of time
+constant on 16 pF), so it had not arrived when the timer released it. Fix: a follower with about
+1 uA of tail drives C1 from the replica, and both are cut after release.
+
+Floating follower output leaking through the preset switch (mended)
+-------------------------------------------------------------------
+
+After release the follower's tail was cut and its output floated up to vdda, so the preset PMOS
+saw VGS = 0 and leaked into C1. The pumps bench read an offset of 5.42 nA against 7.15 nA at
+ff_hot and static c = 0.373. Fix: an NMOS pulls the follower's output to vss after release, so
+the switch is held off by vdda - vtune.
