@@ -289,7 +289,7 @@ Replica diode too weak to preset C1 (mended)
 --------------------------------------------
 
 A replica of the lock sink fed from vbp and switched straight onto C1 left C1 at 0.848 V at
-ff_hot against the replica's 0.81 V. The supply ramp couples C1 up to 0.90 V through its vdda
+ff_hot, where the sink's own curve gives about 0.81 V at the replica's current. The supply ramp couples C1 up to 0.90 V through its vdda
 half, and the diode's pull-down fades as it nears its own voltage (several microseconds of time
 constant on 16 pF), so it had not arrived when the timer released it. Fix: a follower with about
 1 uA of tail drives C1 from the replica, and both are cut after release.
