@@ -34,16 +34,18 @@ xn_feed2b feed2m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0
 xn_feed3a cfeed nref feed3m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xn_feed3b feed3m nref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xn_cas_feed pcas ncas cfeed vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-* strings of two pfet_01v8_lvt W=3 L=20 at 20 nA, moderate inversion, 120 um^2 like a DN sink
-xp_diodea diodem pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xp_diodeb pref pref diodem vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xp_cas_diode pcas pcas pref vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xp_uppa uppm pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xp_uppb cupp pref uppm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xp_cas_upp supp pcas cupp vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xp_upna upnm pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xp_upnb cupn pref upnm vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=20 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xp_cas_upn supn pcas cupn vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* strings of two pfet_01v8_lvt W=6 L=20 at 20 nA, near weak inversion, 240 um^2
+* At W=3 the UP cascode ran out of headroom at ss_cold (vdda - vtune = 0.68 V), and two of ten
+* mismatch samples lost a third of one UP current.
+xp_diodea diodem pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp_diodeb pref pref diodem vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp_cas_diode pcas pcas pref vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp_uppa uppm pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp_uppb cupp pref uppm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp_cas_upp supp pcas cupp vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp_upna upnm pref vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp_upnb cupn pref upnm vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xp_cas_upn supn pcas cupn vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * DN sinks, three units each
 xn_dnp1a cdnp nref dnp1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=20 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -73,15 +75,17 @@ xs_offset vtune run offset vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12
 * The sources never stop. Each is steered either to vtune or to dump, which a follower holds
 * at vtune, so the nodes under the switches never swing and share no charge with vtune. Each
 * switch turns off as its partner turns on, so the partner takes the other's channel charge.
-* nfet_01v8_lvt keeps 0.5 V of gate drive with vtune at 1.1 V at ss_cold.
-xs_upp vtune upp supp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_uppd dump uppb supp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_dnp vtune dnp sdnp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_dnpd dump dnpb sdnp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_upn vtune upn supn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_upnd dump upnb supn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_dnn vtune dnn sdnn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xs_dnnd dump dnnb sdnn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* nfet_01v8_lvt W=1.26: the UP switch's source sits at vtune, so at ss_cold with vtune at
+* 0.94 V and body effect it is in weak inversion. At W=0.42 a switch with a high threshold
+* starved its UP source to 11.6 of 17.5 nA in one of ten mismatch samples.
+xs_upp vtune upp supp vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xs_uppd dump uppb supp vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xs_dnp vtune dnp sdnp vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xs_dnpd dump dnpb sdnp vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xs_upn vtune upn supn vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xs_upnd dump upnb supn vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xs_dnn vtune dnn sdnn vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xs_dnnd dump dnnb sdnn vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 
 * steering complements, minimum inverters
 xp_invup uppb upp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
