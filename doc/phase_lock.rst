@@ -71,8 +71,8 @@ Pumps
      - 6.6 nA
      - a whole-unit third of a DN sink at the same length
    * - UP feed
-     - three units and a cascode into a PMOS diode (two pfet_01v8_lvt W=3 L=20 in series) under
-       a cascode diode (pfet_01v8_lvt 3/4)
+     - three units and a cascode into a PMOS diode (two pfet_01v8_lvt W=6 L=20 in series) under
+       a cascode diode (pfet_01v8_lvt 6/4)
      - 19.9 nA
      - ties UP to the same reference
    * - UP source (each pump)
@@ -80,9 +80,10 @@ Pumps
      - 19.9 nA
      - 1:1 copy of the PMOS diode
    * - switches
-     - four nfet_01v8_lvt 0.42/0.15 a pump: UP and DN to vtune, and their complements to dump
+     - four nfet_01v8_lvt 1.26/0.15 a pump: UP and DN to vtune, and their complements to dump
      - 
-     - alike, so UP and DN inject alike
+     - alike, so UP and DN inject alike; wide enough for the UP switch, whose source sits at
+       vtune, to pass its current at ss_cold
    * - dump follower
      - five-transistor amplifier, tail nfet_01v8 0.84/20 from the reference, 0.45 pF on dump
      - about 13 nA
@@ -106,8 +107,9 @@ In one clock the dump node gives up the DN current of a pump whose UP is on and 
 current of a pump whose DN is on, so the follower supplies the mean, which equals the offset
 current when locked. During an UP pulse of 0.16 T the 0.45 pF holds dump within about 15 mV.
 
-The static figures of the pumps bench (``signoff sim signoff/frontend.toml pumps``, vtune held
-at 0.94, 0.85 and 0.75 V) on commit 6de5fca:
+The pumps bench (``signoff sim signoff/frontend.toml pumps --corner CORNER -j 1``, vtune held
+at 0.94, 0.85 and 0.75 V, commit 373450c, about 20 CPU-seconds for the ten samples of a corner
+and 2 for the nominal run) gives:
 
 .. list-table::
    :header-rows: 1
@@ -117,23 +119,32 @@ at 0.94, 0.85 and 0.75 V) on commit 6de5fca:
      - DN (each)
      - offset
      - c_static
+     - sigma of c_static, 10 samples
+     - block supply
    * - tt
      - 19.87 nA
-     - 19.88 nA
+     - 19.87 nA
      - 6.64 nA
      - 0.3330
+     - 0.0033 (0.328 to 0.339)
+     - 73 nA
    * - ss_cold
-     - 17.77 nA
+     - 17.94 nA
      - 18.13 nA
      - 6.06 nA
-     - 0.3284
+     - 0.3305
+     - 0.0036 (0.325 to 0.337)
+     - 66 nA
    * - ff_hot
-     - 21.41 nA
+     - 21.37 nA
      - 21.42 nA
      - 7.16 nA
-     - 0.3329
+     - 0.3325
+     - 0.0030 (0.328 to 0.338)
+     - 85 nA
 
-UP falls 2 % short of DN at ss_cold, where vdda - vtune leaves the UP cascode little headroom.
+The same bench on the switched pumps gave sigma = 0.025 at tt (finding 27). signoff draws the
+ten samples of ``pump_spread`` at every corner, since the row names no corners.
 
 Hold
 ----
@@ -150,16 +161,17 @@ Pull-in
 -------
 
 The lock point in vtune spreads with the oscillator: about 0.937 V at ss_cold, 0.849 V at tt and
-0.751 V at ff_hot, where one side's lock sink carries about 0.65, 0.47 and 0.31 uA. The supply
-ramp used to leave C1 at 0.47 vdd (0.76, 0.85 and 0.93 V), 180 mV from the lock at both ends,
-and the pumps slew 2 I_cp / C1, about 2.5 mV a clock, which took 121 clocks at ss_cold.
+0.751 V at ff_hot, where one side's lock sink carries about 0.65, 0.47 and 0.31 uA (DC sweep of
+one side's sink with its drain at 0.5 V). The supply ramp used to leave C1 at 0.47 vdd (0.76,
+0.85 and 0.93 V), 180 mV from the lock at both ends, and the pumps slew 2 I_cp / C1, about
+2.5 mV a clock, which took 121 clocks at ss_cold.
 
-A replica of one string of a lock sink at 0.157 uA (a third of one side's tt lock current) from
-vbp gives the sink's threshold at each corner, and a follower with about 1 uA of tail drives C1
-to it directly. Through R the filter would take 24 us. A diode alone on C1 never reached its
-value at ff_hot, because the supply ramp couples C1 up to 0.9 V and the diode's pull-down fades
-as it gets close. The replica follows the sink's threshold but not the oscillator's spread, so
-it leaves tens of millivolts at the ends:
+A replica of one string of a lock sink at about 0.135 uA (a third of one side's current, trimmed
+to 0.85 V at tt) from vbp gives the sink's threshold at each corner, and a follower with about
+1 uA of tail drives C1 to it directly. Through R the filter would take 24 us. A diode alone on C1
+never reached its value at ff_hot, because the supply ramp couples C1 up to 0.9 V and the
+diode's pull-down fades as it gets close. The replica follows the sink's threshold but not the
+oscillator's spread, so it leaves tens of millivolts at the ends:
 
 .. list-table::
    :header-rows: 1
@@ -174,31 +186,28 @@ it leaves tens of millivolts at the ends:
      - 0.840 V
      - 0.849 V
      - 9 mV
-     - 16.5 us
-     - 75.7 us
+     - 16.4 us
+     - 75.6 us
    * - ss_cold
-     - 0.861 V
+     - 0.865 V
      - 0.937 V
-     - 76 mV
-     - 17.5 us
+     - 72 mV
+     - 17.6 us
      - 100.7 us
    * - ff_hot
-     - 0.818 V
+     - 0.816 V
      - 0.751 V
-     - 67 mV
+     - 65 mV
      - 15.0 us
-     - 54.3 us
+     - 54.2 us
 
-(start-up transient of the pumps bench with vtune on the sinks' gates alone, commit 6de5fca;
-times from the start of the 10 us supply ramp).
+(start-up transient of the pumps bench with vtune on the sinks' gates alone, commit 373450c;
+times from the start of the 10 us supply ramp, whose end is clock 0 of ``lock_clocks``).
 
-At 2.5 mV a clock 76 mV is 30 clocks of slew before the 33 to 36 clocks of phase capture seen at
-tt, so the preset alone reaches about 64 clocks. To take the rest, a second reference device
-beside ``xp_ref`` doubles the reference current until a second timer ends it, which doubles every
-pump current and the offset with them. The lock point is a ratio of those currents, so it does
-not move, and the loop gain doubles only during the pull-in: with the zero then eight times below
-crossover and the gate pole 2.25 times above it, the phase margin stays near 40 degrees after the
-sampling delay. The step of ``lock_stability`` comes after the boost has ended.
+A second reference device beside ``xp_ref`` doubles the reference current until a second timer
+ends it, which doubles every pump current and the offset with them. The lock point is a ratio of
+those currents, so it does not move, and only the slew and the loop gain double during the
+pull-in. The step of ``lock_stability`` comes after the boost has ended.
 
 Both timers are MIM capacitors charged from vbp (1.52/4 into 0.29 pF for the preset, 0.42/8 into
 0.29 pF for the boost), each read by a long inverter (0.42/4) and a minimum one. There is no
@@ -208,10 +217,71 @@ more during the preset and nothing extra afterwards. The pumps bench's start-up 
 ``preset_release_us``, ``boost_end_us`` and ``preset_v``, and writes ``pumps_startup.txt`` with
 both timers, both release signals, the replica, C1 and vtune.
 
+The locked runs show that the preset does not set the pull-in time on its own. At tt C1 starts
+9 mV from the lock, yet the first phase error (the detectors start at an arbitrary phase) drives
+vtune 50 to 60 mV away and back with the boosted pumps, c slips through several cycles until
+clock 54, and it then creeps from 0.22 to 0.33 over the next 30 clocks with vtune already within
+1 mV of its final value. That tail is the loop's own integral settling (R C1 = 24 us, 12 clocks),
+so ``lock_clocks`` read 75 at tt. At ss_cold the slew from 0.83 V took until clock 86 on commit
+6de5fca, and c still swung through the lock point at clock 112, where the step came. A pull-in of
+64 clocks at every corner therefore needs a faster loop in its last 30 clocks, not a closer
+preset; the boost ends too early at tt and ff_hot to help there.
+
+Runs
+----
+
+``signoff sim signoff/frontend.toml phaselock --corner CORNER --out DIR`` (one thread each, three
+at a time with other work on the machine). The figures are read by ``benches/phaselock_post.py``
+after the merge of the timing-node readout; the interpolated readout's values are given for
+comparison. CPU seconds are ngspice's user time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit, bench
+     - Corner
+     - CPU s
+     - lock_clocks
+     - overshoot
+     - c (interpolated)
+     - ripple
+     - jitter rms
+     - vtune
+   * - 6de5fca, step at clock 112
+     - tt
+     - 2114
+     - 75 (78)
+     - 16.9 %
+     - 0.328 (0.324)
+     - 0.015
+     - 0.0035
+     - 0.851 V
+   * - 6de5fca, step at clock 112
+     - ss_cold
+     - 2122
+     - not locked
+     - 6.3 %
+     - 0.359, still moving
+     - 0.180
+     - 0.056
+     - 0.938 V
+   * - 6de5fca, step at clock 112
+     - ff_hot
+     - 1906
+     - 51 (54)
+     - 23.7 %
+     - 0.333 (0.324)
+     - 0.012
+     - 0.0041
+     - 0.755 V
+
+The timing-node readout moved c by +0.005 at tt and +0.009 at ff_hot against the interpolated
+one on these runs, and cut the ripple from about 0.05 to 0.015.
+
 Power
 -----
 
-In operation the block draws the reference (20 nA), the UP feed (20 nA), one pump current a
-pump (the UP source feeds the DN sink through dump when both are off), the offset (6.6 nA) and
-the dump follower (13 nA), about 100 nA or 0.18 uW at 1.8 V, against 0.06 uW for the switched
-pumps. The pumps bench prints the block's own supply current as ``lock_supply_na``.
+In operation the block draws the reference, the UP feed, one pump current a pump (the UP source
+feeds the DN sink through dump when both are off), the offset and the dump follower: the pumps
+bench reads 73 nA at tt (0.13 uW), 66 nA at ss_cold and 85 nA at ff_hot, against about 0.06 uW
+for the switched pumps.
