@@ -301,3 +301,15 @@ After release the follower's tail was cut and its output floated up to vdda, so 
 saw VGS = 0 and leaked into C1. The pumps bench read an offset of 5.42 nA against 7.15 nA at
 ff_hot and static c = 0.373. Fix: an NMOS pulls the follower's output to vss after release, so
 the switch is held off by vdda - vtune.
+
+UP switch starving its source at ss_cold (mended)
+-------------------------------------------------
+
+With 0.42/0.15 steering switches, ten mismatch samples of the pumps bench at ss_cold spread the
+static c by sigma = 0.017 (0.286 to 0.336), against 0.0033 at tt. In two samples one UP current
+read 11.6 and 13.9 nA against about 17.5 nA. The UP switch's source sits at vtune (0.94 V), so at
+1.62 V and 0 C with body effect it has only about 0.68 V of gate drive and runs in weak
+inversion, and a switch with a high threshold could not pass its source's current, whose cascode
+then ran out of headroom. Fix: all sixteen steering switches at W = 1.26 (alike, so UP and DN
+still match), which gave sigma = 0.0036 at ss_cold. The PMOS strings went from W = 3 to W = 6 at
+the same time, which alone did not help. The locked runs on commit 6de5fca predate this fix.

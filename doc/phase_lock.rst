@@ -157,6 +157,11 @@ into the UP and DN nodes at ff_hot, which moved UP 9 % above DN. The preset swit
 its gate at vdda after release, and its other side is pulled to vss, so it too is held off by
 vdda - vtune in hold.
 
+The hold bench (``signoff sim signoff/frontend.toml hold --corner CORNER``, commit 373450c, under
+2 CPU-seconds each) reads a leakage of 0.010, 0.003 and 0.70 pA on vtune and a droop of
+0.0009, 0.0003 and 0.061 % of f0 at tt, ss_cold and ff_hot, against the 0.1 % of ``hold_droop``.
+The wider switches doubled the ff_hot leakage (0.34 pA at W = 0.42).
+
 Pull-in
 -------
 
