@@ -5,7 +5,7 @@ phaselock: pull-in of the common-mode phase lock from a supply ramp, then a step
 .param tclk = 1.953125u
 .param tramp = 10u
 .param tclock0 = 12u
-.param stepclock = 120
+.param stepclock = 160
 .param after = 48
 .param tstep = {tclock0 + (stepclock + 0.75)*tclk}
 .param tend = {tclock0 + (stepclock + after + 0.5)*tclk}

@@ -228,9 +228,16 @@ vtune 50 to 60 mV away and back with the boosted pumps, c slips through several 
 clock 54, and it then creeps from 0.22 to 0.33 over the next 30 clocks with vtune already within
 1 mV of its final value. That tail is the loop's own integral settling (R C1 = 24 us, 12 clocks),
 so ``lock_clocks`` read 75 at tt. At ss_cold the slew from 0.83 V took until clock 86 on commit
-6de5fca, and c still swung through the lock point at clock 112, where the step came. A pull-in of
-64 clocks at every corner therefore needs a faster loop in its last 30 clocks, not a closer
-preset; the boost ends too early at tt and ff_hot to help there.
+6de5fca, and c still swung through the lock point at clock 112, where the step came. On 373450c
+the boosted pumps first drove vtune the wrong way at ss_cold (0.846 V at clock 14 down to
+0.784 V at clock 30) while c slipped, and vtune then climbed about 1 mV a clock, reaching
+0.91 V by clock 120. While the phase slips the detectors' mean output is a small part of the full
+pump current, so the 72 mV that the preset leaves at ss_cold costs far more than 72 / 2.5 clocks.
+Without the boost the tt run had not locked by clock 112 either, so the boost does shorten the
+pull-in. A pull-in of 64 clocks at every corner needs both a preset that follows the oscillator's
+spread (so that the phase never slips) and a faster loop in the last 30 clocks. The lock bench
+keeps its step at clock 160, because ss_cold has not been seen to lock before clock 120 on the
+present circuit.
 
 Runs
 ----
@@ -279,6 +286,24 @@ comparison. CPU seconds are ngspice's user time.
      - 0.012
      - 0.0041
      - 0.755 V
+   * - 6de5fca without the boost (its switch gate on vdda), step at clock 112, after 40
+     - tt
+     - 2156
+     - not locked
+     - 11.3 %
+     - 0.260, still slipping
+     - 0.48
+     - 0.12
+     - 0.851 V
+   * - 373450c, step at clock 120
+     - ss_cold
+     - 2301
+     - not locked
+     - (92.5 %, vtune still slewing)
+     - 0.215, still slipping
+     - 0.46
+     - 0.14
+     - 0.911 V
 
 The timing-node readout moved c by +0.005 at tt and +0.009 at ff_hot against the interpolated
 one on these runs, and cut the ripple from about 0.05 to 0.015.
