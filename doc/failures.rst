@@ -313,3 +313,14 @@ inversion, and a switch with a high threshold could not pass its source's curren
 then ran out of headroom. Fix: all sixteen steering switches at W = 1.26 (alike, so UP and DN
 still match), which gave sigma = 0.0036 at ss_cold. The PMOS strings went from W = 3 to W = 6 at
 the same time, which alone did not help. The locked runs on commit 6de5fca predate this fix.
+
+Pull-in at ss_cold still slow with the replica preset and the boost (open)
+--------------------------------------------------------------------------
+
+The replica preset leaves C1 72 mV under the ss_cold lock and 65 mV over the ff_hot one, because
+it follows the lock sink's threshold but not the oscillator's spread. At ss_cold on commit
+373450c the detectors started at an arbitrary phase, the boosted pumps first drove vtune 60 mV
+the wrong way while c slipped, and vtune then climbed about 1 mV a clock, so the lock bench saw
+no lock by clock 120 (``doc/phase_lock.rst``). ff_hot locked in 51 clocks and tt in 75 on commit
+6de5fca. Not mended: the preset needs a current that follows the oscillator's demand, and the
+loop's last 30 clocks are its own integral settling (R C1 = 24 us).
