@@ -296,6 +296,15 @@ comparison. CPU seconds are ngspice's user time.
      - 0.12
      - 0.851 V
    * - 373450c, step at clock 120
+     - tt
+     - 2476
+     - not locked
+     - 19.3 %
+     - 0.312, still settling
+     - 0.16
+     - 0.048
+     - 0.851 V
+   * - 373450c, step at clock 120
      - ss_cold
      - 2301
      - not locked
