@@ -314,6 +314,9 @@ comparison. CPU seconds are ngspice's user time.
      - 0.14
      - 0.911 V
 
+On 373450c at tt, c slipped once more at clock 80 and then sat at 0.338 to 0.345 from clock 104,
+too late for the 32 clocks of hold before the step at clock 120.
+
 The timing-node readout moved c by +0.005 at tt and +0.009 at ff_hot against the interpolated
 one on these runs, and cut the ripple from about 0.05 to 0.015.
 
