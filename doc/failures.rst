@@ -301,3 +301,80 @@ The reference loop run (gear, reltol 1e-5, 2 ns cap, ff_hot, +10 mV) needs about
 CPU-hours and had not finished when the benches moved to trap, which read 0.7148 there. Fix,
 not yet made: compare the two within one count of 256 once the reference is in, and move to the
 next candidate (trap with a 10 ns cap) if trap misses.
+
+Pump copies off their diode by drain voltage (steered-pump attempt, mended there)
+---------------------------------------------------------------------------------
+
+The first steered pumps copied one reference diode without cascodes. The diodes sat at their
+own gate voltage while the DN sinks sat at vtune and the UP sources at vdda - vtune, and in
+moderate inversion drain-induced barrier lowering moved the copies with that difference: the
+pumps bench read UP 24.4 nA against DN 21.5 nA at ff_hot (static c = 0.373 against 0.338 at tt).
+Fix: a cascode on every copy and a cascode diode over each reference diode, so each copy's drain
+sits at its diode's. UP and DN then agreed within 0.1 % at tt and ff_hot (``doc/phase_lock.rst``).
+
+Hold pull-ups leaking into the pumps (steered-pump attempt, mended there)
+-------------------------------------------------------------------------
+
+With the cascodes in, UP still read 9 % above DN at ff_hot (22.3 against 20.5 nA). The hold
+pull-ups on the UP and DN nodes were pfet_01v8 0.42/0.15 at VGS = 0, which leak about 1 nA each at
+ff_hot, into the UP node (adding to UP) and into the DN node (taking from DN). Fix: L = 2 for the
+five pull-ups and the two reference pull-downs, which brought static c to 0.333 at ff_hot.
+
+Kit's longest transistor bin (steered-pump attempt, mended there)
+-----------------------------------------------------------------
+
+The first pump units were nfet_01v8 W=0.7 L=50, which ngspice rejected with "could not find a
+valid modelname": the continuous models that signoff loads stop at L = 20 um. Fix: each unit is
+two W=0.84 L=20 devices in series, and the PMOS string is two W=3 L=20.
+
+Replica diode too weak to preset C1 (steered-pump attempt, mended there)
+------------------------------------------------------------------------
+
+A replica of the lock sink fed from vbp and switched straight onto C1 left C1 at 0.848 V at
+ff_hot, where the sink's own curve gives about 0.81 V at the replica's current. The supply ramp couples C1 up to 0.90 V through its vdda
+half, and the diode's pull-down fades as it nears its own voltage (several microseconds of time
+constant on 16 pF), so it had not arrived when the timer released it. Fix: a follower with about
+1 uA of tail drives C1 from the replica, and both are cut after release.
+
+Floating follower output leaking through the preset switch (steered-pump attempt, mended there)
+-----------------------------------------------------------------------------------------------
+
+After release the follower's tail was cut and its output floated up to vdda, so the preset PMOS
+saw VGS = 0 and leaked into C1. The pumps bench read an offset of 5.42 nA against 7.15 nA at
+ff_hot and static c = 0.373. Fix: an NMOS pulls the follower's output to vss after release, so
+the switch is held off by vdda - vtune.
+
+UP switch starving its source at ss_cold (steered-pump attempt, mended there)
+-----------------------------------------------------------------------------
+
+With 0.42/0.15 steering switches, ten mismatch samples of the pumps bench at ss_cold spread the
+static c by sigma = 0.017 (0.286 to 0.336), against 0.0033 at tt. In two samples one UP current
+read 11.6 and 13.9 nA against about 17.5 nA. The UP switch's source sits at vtune (0.94 V), so at
+1.62 V and 0 C with body effect it has only about 0.68 V of gate drive and runs in weak
+inversion, and a switch with a high threshold could not pass its source's current, whose cascode
+then ran out of headroom. Fix: all sixteen steering switches at W = 1.26 (alike, so UP and DN
+still match), which gave sigma = 0.0036 at ss_cold. The PMOS strings went from W = 3 to W = 6 at
+the same time, which alone did not help. The locked runs on commit 6de5fca predate this fix.
+
+Pull-in at ss_cold still slow with the replica preset and the boost (open)
+--------------------------------------------------------------------------
+
+The replica preset leaves C1 72 mV under the ss_cold lock and 65 mV over the ff_hot one, because
+it follows the lock sink's threshold but not the oscillator's spread. At ss_cold on commit
+373450c the detectors started at an arbitrary phase, the boosted pumps first drove vtune 60 mV
+the wrong way while c slipped, and vtune then climbed about 1 mV a clock, so the lock bench saw
+no lock by clock 120 (``doc/phase_lock.rst``). ff_hot locked in 51 clocks and tt in 75 on commit
+6de5fca. Not mended: the preset needs a current that follows the oscillator's demand, and the
+loop's last 30 clocks are its own integral settling (R C1 = 24 us).
+
+Dump follower railed during the pull-in (open)
+----------------------------------------------
+
+The steered pumps without the preset and the boost did not lock at tt or ss_cold in 160 clocks,
+although vtune reached its tt value. While the loop pulls in, both UP switches can stay on with
+both DN sinks drawing from the dump node, or the other way round, so the follower that holds
+dump at vtune must source or sink about 40 nA, and its tail gave about 13 nA. dump railed, and
+each closing switch shared charge with vtune. A tail of eight devices let tt and ff_hot lock
+(92 and 79 clocks) but left ss_cold unlocked and put the ff_hot overshoot at 145 %
+(``doc/phase_lock.rst``, Attempts). Not mended: the steered pumps stay out of the circuit, and the
+open items ``matched_pumps`` and ``pull_in_64`` stand.
