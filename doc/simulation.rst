@@ -272,7 +272,7 @@ with its own options, and must read the reference's density within one count of 
      - CPU (s)
      - Accepted, rejected points
    * - gear, reltol 1e-5, 2 ns cap (reference)
-     - running at the time of writing
+     - not finished (see below)
      -
      -
      -
@@ -286,17 +286,19 @@ with its own options, and must read the reference's density within one count of 
      - 2650
      - 517,113, 223,009
    * - gear, reltol 1e-4, 100 ns cap (the earlier setting)
-     - running at the time of writing
+     - stopped before the end
      -
      -
      -
      -
      -
 
-The reference started first and needs about two and a half CPU-hours, so it had not finished
-when this was written, and neither had the earlier setting's run, which was started later to
-leave room for the cut runs. Their folders are ``build/speed/run_ref`` and ``build/speed/run_gear``
-of the working tree that made them. Trap is adopted on the evidence there is. On the shorter cut
+The reference needs about two and a half CPU-hours. Its first run, the earlier setting's run
+and the ff_hot run of the whole-loop table below were all stopped before they finished (after 94,
+about 50 and about 45 CPU-minutes), with the work tree that had started them. The reference was
+started again on the same decks and circuits, and had not finished when the present benches were
+committed, so no setting, trap included, has yet been held to it within one count of 256. Trap
+is adopted on the evidence there is, and the open item ``loop_cost`` says so. On the shorter cut
 of finding 39 (80 settling and 128 counted clocks, ff_hot, +10 mV) gear with a 2 ns cap read 92
 ones of 128, trap 91 and gear with the 100 ns cap 94, so trap stood one count of 128 from the
 finer run and the earlier setting two. If the reference puts trap more than one count of 256
@@ -445,7 +447,7 @@ by 334.5 clocks.
      - 8.4
      - 1566: 304, 265, 444, 386, 167
    * - ff_hot, +10 mV
-     - running at the time of writing
+     - stopped before the end
      -
      -
      -
