@@ -25,7 +25,41 @@ inp, inn ---+--> input chopper --> PMOS pair --> sump, sumn --> NMOS mirrors -->
 
 ## Status
 
-STATUS_PLACEHOLDER
+The whole loop runs on transistors at every corner with the oscillator core drawn and
+extracted, and the common-mode phase lock pulls it in from a supply ramp. The phase of each
+oscillator is read from its timing node as the event model defines it, which put the ripple of
+the lock point at 0.012 to 0.024 cycle peak to peak instead of the 0.045 that the earlier
+readout reported (`doc/loop.rst`, Phase readout). Every deck with kit flops now runs
+trapezoidal integration, toggle-clean on the flop bench over 60 clocks at every corner
+(`doc/simulation.rst`).
+
+The loop rows are not signed off in CI. A loop run costs 47 CPU-minutes at tt with a 72-clock
+settle and about 55 with the 136 clocks that the present pull-in needs at ss_cold (120 clocks),
+so nine of them take two rounds on 8 cores, and the loop bench's 15-minute limit ends them in
+CI. The matched pumps tried for a centred lock point did not lock at every corner
+(`doc/phase_lock.rst`), so the lock point still reads 0.285 at ss_cold and 0.384 at ff_hot
+against the 0.34 +- 0.02 aimed at. These, the model, the test-mode logic and its flow, and the
+datasheet stand in `signoff/pending`.
+
+The table comes from `.ci/run` on a clean clone of commit b9a229e (2026-12-23, 3534 s of CI
+wall time on 8 cores, with one other simulation on the machine), verdicts SIGNOFF PASS for
+`oscillator_pair` and SIGNOFF OPEN for `frontend`. Later commits change docs, the README and
+`signoff/pending` only. signoff labels the front end's rows "schematic"; the oscillator pair in
+them is the extracted layout, and every other block is a schematic.
+
+| Row | Limit | Worst | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| pair_linearity (oscillator_pair) | at most 2 % | 1.007 % | ff_hot | extracted | CI of b9a229e | met |
+| oscillator_linearity | at most 2 % | 0.972 % | ff_hot | extracted core | CI of b9a229e | met |
+| gm_offset, 10 samples | at most 200 uV | 49.2 uV | tt sample 4 | schematic | CI of b9a229e | met |
+| input_noise, estimate from .noise | at most 6 uVrms | 5.643 uVrms | ff_hot | schematic | CI of b9a229e | met |
+| lock_startup | at most 128 clocks | 120 | ss_cold | extracted core in the loop | CI of b9a229e | met (20 at tt, 91 at ff_hot) |
+| lock_stability | at most 30 % | 16.9 % | tt | extracted core in the loop | CI of b9a229e | met |
+| toggle_faults (own row, flop bench, 60 clocks) | 0 | 0 | all corners | schematic | CI of b9a229e | met |
+| hold_droop (own row) | at most 0.1 % | 0.032 % | ff_hot | schematic | CI of b9a229e | met |
+| oscillator_mismatch (own row), 10 samples | mean +- 3 sigma within +-0.25 % | -0.262 % | tt | extracted | CI of b9a229e | missed, pending |
+| loop_typical, loop_density, power | | 0.0117 at tt 0 mV, 8.75 uW | tt | extracted core in the loop | outside CI, commit 1d06885 (doc/simulation.rst) | not measured in CI (runs end at the 15-minute limit), pending |
+| model_sndr, model_agreement, logic and flow rows, stretch rows | | | | | | not built, pending |
 
 ## Tools
 
@@ -43,7 +77,7 @@ so a new checkout needs only the tools above. The two main commands are:
 
 ```
 make loop        # the main job: the whole loop on transistors at typical, one run (VIN=0.0 by default), about 50 minutes on one core
-make test        # the tests: pytest, the layout, signoff run on both configurations, then the open items (CI_TIME_PLACEHOLDER)
+make test        # the tests: pytest, the layout, signoff run on both configurations, then the open items (59 minutes in CI on 8 cores, 3534 s on b9a229e)
 ```
 
 The other targets, none of which CI runs:
