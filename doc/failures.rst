@@ -260,6 +260,9 @@ phaselock run on 4a0530d puts the ss_cold pull-in at 121 clocks, so the loop ben
 settling clocks do not cover ss_cold on the present circuits. Not mended: a longer settle costs
 about 12 CPU-seconds a clock in every loop run, and a faster pull-in needs a smaller C1, which
 the 11 pF trial showed costs overshoot.
+The loop bench now settles 136 clocks, which covers the 120-clock pull-in that the phaselock bench
+reads at ss_cold with trapezoidal integration (commit 926dfef) and the 8 clocks of the lock check.
+The faster pull-in is still open (``pull_in_64`` in ``signoff/pending``).
 
 Toggle window of the loop post script (fixed)
 ---------------------------------------------

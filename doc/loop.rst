@@ -52,7 +52,9 @@ maximum step (gear until commit 1d06885, so the runs recorded below used gear). 
 Recorded runs of the locked loop
 --------------------------------
 
-These runs were made outside CI with ``signoff sim``, one thread each, on the extracted core.
+These runs were made outside CI with ``signoff sim``, one thread each, on the extracted core. Their ripple and jitter
+of c come from the earlier readout, which interpolated the phase in time between wraps and read
+about three times the true ripple (Phase readout, below).
 
 * ``signoff sim signoff/frontend.toml phaselock --corner tt`` with chgtol 1e-16 and the step at
   clock 64 (1793 CPU-seconds for 104 clocks): no toggle fault, vtune settled 13.2 mV lower after
