@@ -1,14 +1,13 @@
 """Toggle faults of the flop bench: toggle edges that no oscillator pulse explains."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools import waves  # noqa: E402
+from tools import post, waves  # noqa: E402
 
 NAMES = ("pulsep", "pulsen", "togglep", "togglen")
 SETTINGS = ("vdd", "tclock0", "tend")
@@ -55,20 +54,8 @@ def analyse(columns, settings):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        sys.exit("flops_post: SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        settings = read_settings(folder / "flops_settings.txt")
-        columns = waves.read_wrdata(folder / "flops_waves.txt", NAMES)
-    except (OSError, ValueError) as error:
-        sys.exit(f"flops_post: {error}")
-    try:
-        figures = analyse(columns, settings)
-    except ValueError as error:
-        sys.exit(f"flops_post: {folder / 'flops_waves.txt'}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    post.wave_post("flops_post", "flops_settings.txt", "flops_waves.txt", NAMES,
+                   read_settings, analyse, form="")
 
 
 if __name__ == "__main__":

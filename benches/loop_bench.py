@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_post  # noqa: E402
+from tools import post  # noqa: E402
 
 MODEL_CORNERS = ("tt",)
 POWER = re.compile(r"^power_uw\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -160,8 +161,7 @@ def main():
             figures["density_gap"] = density_gap(figures, model_density)
     except BenchError as error:
         sys.exit(f"loop_bench: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
 
 
 if __name__ == "__main__":

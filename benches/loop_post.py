@@ -1,14 +1,13 @@
 """Density, lock and toggle checks of the loop bench."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools import waves  # noqa: E402
+from tools import post, waves  # noqa: E402
 
 NAMES = ("clk", "dout", "togglep", "togglen", "pulsep", "pulsen", "vtune", "outp", "outn")
 SETTINGS = ("vin", "vdd", "tclk", "tclock0", "settle", "counted")
@@ -109,20 +108,8 @@ def analyse(columns, settings):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        sys.exit("loop_post: SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        settings = read_settings(folder / "loop_settings.txt")
-        columns = waves.read_wrdata(folder / "loop_waves.txt", NAMES)
-    except (OSError, ValueError) as error:
-        sys.exit(f"loop_post: {error}")
-    try:
-        figures = analyse(columns, settings)
-    except ValueError as error:
-        sys.exit(f"loop_post: {folder / 'loop_waves.txt'}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.wave_post("loop_post", "loop_settings.txt", "loop_waves.txt", NAMES,
+                   read_settings, analyse)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 """Pull-in, lock point and step response of the phase lock bench."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools import waves  # noqa: E402
+from tools import post, waves  # noqa: E402
 
 NAMES = ("clk", "pulsep", "pulsen", "togglep", "togglen", "vtune", "outp", "outn")
 SETTINGS = ("vdd", "tclk", "tramp", "tclock0", "stepclock", "after")
@@ -117,20 +116,8 @@ def analyse(columns, settings):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
-        sys.exit("phaselock_post: SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        settings = read_settings(folder / "phaselock_settings.txt")
-        columns = waves.read_wrdata(folder / "phaselock_waves.txt", NAMES)
-    except (OSError, ValueError) as error:
-        sys.exit(f"phaselock_post: {error}")
-    try:
-        figures = analyse(columns, settings)
-    except ValueError as error:
-        sys.exit(f"phaselock_post: {folder / 'phaselock_waves.txt'}: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.wave_post("phaselock_post", "phaselock_settings.txt", "phaselock_waves.txt", NAMES,
+                   read_settings, analyse)
 
 
 if __name__ == "__main__":
