@@ -86,11 +86,11 @@ def run_deck(name, folder, header, netlist, params=None, source=None):
 
 def read_table(text, columns, name):
     """Numbers of a wrdata table: one header line, then rows of exactly `columns` finite numbers."""
-    lines = [line for line in text.splitlines() if line.strip()]
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if len(lines) < 2:
         raise BlockError(f"{name}: no data rows")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in lines[1:]:
         fields = line.split()
         if len(fields) != columns:
             raise BlockError(f"{name}: line {number} has {len(fields)} fields, expected {columns}")
@@ -128,7 +128,7 @@ def gm_sweep(text):
     check_axis(data[:, 1], low, high, "gm_sweep.txt", points)
     check_positive(data[:, 2:], "gm_sweep.txt")
     # the sweep's own steps leave about 1e-18 V on the zero point
-    return {"gm_vin": np.round(data[:, 1], 12), "gm_ip_c0": data[:, 2], "gm_in_c0": data[:, 3],
+    return {"gm_vin": np.round(data[:, 1], 12) + 0.0, "gm_ip_c0": data[:, 2], "gm_in_c0": data[:, 3],
             "gm_ip_c1": data[:, 4], "gm_in_c1": data[:, 5]}
 
 
