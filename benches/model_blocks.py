@@ -284,7 +284,10 @@ def ramp_crossings(time_, depth, level=0.45, rearm=0.2):
 
 
 def oscillator_sweep(windows_text, sweep_text):
-    """osc_i, osc_fp and osc_fn: one period from the first crossing after each window starts."""
+    """osc_i, osc_fp and osc_fn, each from the third crossing after its window starts.
+
+    The period that holds the step and the one after it are left out, and the first window
+    also leaves out one more after the operating point."""
     windows = read_table(windows_text, 2, "osc_windows.txt")
     if len(windows) != OSC_POINTS + 1 or windows[-1, 1] != 0:
         raise BlockError(f"osc_windows.txt: expected {OSC_POINTS} windows and the end time")
@@ -303,8 +306,7 @@ def oscillator_sweep(windows_text, sweep_text):
         frequency = []
         for index, (start, end) in enumerate(zip(starts, ends)):
             inside = found[(found > start) & (found < end)]
-            # the first window also lets one period pass after the operating point
-            skip = 1 if index == 0 else 0
+            skip = 2 if index == 0 else 1
             if len(inside) < 2 + skip:
                 raise BlockError(f"osc_sweep.txt: window {index + 1} of {side.upper()} has "
                                  f"{len(inside)} crossings, too few to time a period")

@@ -97,7 +97,7 @@ def wave_text(time_, columns):
 def test_oscillator_sweep_times_one_period_a_window():
     periods_p = np.linspace(3.0e-6, 1.0e-6, 9)
     periods_n = periods_p * 1.001
-    starts = np.concatenate([[0], np.cumsum(3.5 * periods_n)])
+    starts = np.concatenate([[0], np.cumsum(4.5 * periods_n)])
     windows = [(start, period_p, period_n) for start, period_p, period_n in zip(starts, periods_p, periods_n)]
     windows.append((starts[-1], 0, 0))
     time_, columns = ramps(windows)

@@ -1,10 +1,13 @@
 oscillator block run: extracted pair on ideal control currents, toggle flop loads
 
 * schedule
-* Nine windows from 0.4 to 1.1 uA a side, each as long as margin times two periods at the
-* tt estimate 0.65 uA/(fs I). Each window is timed over one period from its first crossing
-* after the step, and the first window waits one more period after the operating point.
-.param margin = 1.5
+* Nine windows from 0.4 to 1.1 uA a side, each margin times three periods at the tt estimate
+* 0.65 uA/(fs I) long; the extracted core runs up to 1.3 times slower at ss_cold. The period
+* that holds the step and the one after it are left out, and the next is timed: the first
+* whole period after a step was up to 1.5e-4 off the settled ones in a reltol 1e-5 run at tt,
+* the second within 1e-5. The first window waits one more period after the operating point.
+* reltol 1e-4 read the periods 1e-4 to 3e-4 shorter than 1e-5 did, so the runs use 1e-5.
+.param margin = 1.4
 .param fs = 512e3
 .param current1 = 0.4u
 .param current2 = 0.4875u
@@ -16,15 +19,15 @@ oscillator block run: extracted pair on ideal control currents, toggle flop load
 .param current8 = 1.0125u
 .param current9 = 1.1u
 .param w1 = 0
-.param w2 = {w1 + margin*3*0.65u/(fs*current1)}
-.param w3 = {w2 + margin*2*0.65u/(fs*current2)}
-.param w4 = {w3 + margin*2*0.65u/(fs*current3)}
-.param w5 = {w4 + margin*2*0.65u/(fs*current4)}
-.param w6 = {w5 + margin*2*0.65u/(fs*current5)}
-.param w7 = {w6 + margin*2*0.65u/(fs*current6)}
-.param w8 = {w7 + margin*2*0.65u/(fs*current7)}
-.param w9 = {w8 + margin*2*0.65u/(fs*current8)}
-.param tend = {w9 + margin*2*0.65u/(fs*current9)}
+.param w2 = {w1 + margin*4*0.65u/(fs*current1)}
+.param w3 = {w2 + margin*3*0.65u/(fs*current2)}
+.param w4 = {w3 + margin*3*0.65u/(fs*current3)}
+.param w5 = {w4 + margin*3*0.65u/(fs*current4)}
+.param w6 = {w5 + margin*3*0.65u/(fs*current5)}
+.param w7 = {w6 + margin*3*0.65u/(fs*current6)}
+.param w8 = {w7 + margin*3*0.65u/(fs*current7)}
+.param w9 = {w8 + margin*3*0.65u/(fs*current8)}
+.param tend = {w9 + margin*3*0.65u/(fs*current9)}
 * dead window run at 0.65 uA: one period to settle and one to time, 0.5 ns maximum step
 .param currentdead = 0.65u
 .param tdead = {margin*3*0.65u/(fs*currentdead)}
@@ -80,7 +83,7 @@ xtogglep pulsep togglenp 0 0 vddd vddd togglep togglenp sky130_fd_sc_hd__dfxbp_1
 xtogglen pulsen togglenn 0 0 vddd vddd togglen togglenn sky130_fd_sc_hd__dfxbp_1
 
 .control
-option method=gear reltol=1e-4 chgtol=1e-16
+option method=gear reltol=1e-5 chgtol=1e-16
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
