@@ -472,8 +472,14 @@ def corner():
         if not Path(path).is_file():
             raise BlockError(f"{path}: not found")
 
+    seconds = {}
+
     def run(deck, params=None, source=None):
+        start = time.monotonic()
         run_deck(deck, folder, header, netlist, params, source)
+        seconds[deck] = time.monotonic() - start
+        (folder / "blocks_seconds.txt").write_text(
+            "".join(f"{name} {value:.1f}\n" for name, value in seconds.items()))
 
     values = {"fs": FS, "chop_clocks": CHOP_CLOCKS, "vdd": vdd}
 
