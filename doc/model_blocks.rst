@@ -142,7 +142,7 @@ wall time (s)                255                 196                 255
 The lock points sit where the plan expects them (0.85, 0.94 and 0.75 V). The supply ramp
 leaves vtune 73 mV under the lock point at tt, 292 mV under it at ss_cold and 100 mV over it
 at ff_hot, so ss_cold has the longest slew in the pull-in. The preset deck holds the
-detectors idle, which moves vtune by only a few millivolts over the ramp.
+detectors idle, and the offset sink alone moves vtune by about 3 mV over the ramp.
 
 In every run, unit B's steering input shows a full-swing glitch at the start of a data half
 whose data is 0 after a data half of 1: 133 ps at tt, 256 ps at ss_cold and 76 ps at ff_hot.
