@@ -167,8 +167,10 @@ def lock_sweep(text):
     check_axis(axis, *LOCK_SPAN, "lock_sweep.txt")
     extra_p = data[inside, 2] - data[0, 2]
     extra_n = data[inside, 3] - data[0, 3]
-    check_positive(extra_p, "lock_sweep.txt")
-    check_positive(extra_n, "lock_sweep.txt")
+    for extra in (extra_p, extra_n):
+        check_positive(extra, "lock_sweep.txt")
+        if np.any(np.diff(extra) <= 0):
+            raise BlockError("lock_sweep.txt: the lock current does not rise with vtune")
     return {"lock_vtune": axis, "lock_ip": extra_p, "lock_in": extra_n}
 
 
@@ -444,6 +446,8 @@ def write_params(path, values, comment):
     for name in SCALARS:
         if name not in values:
             raise BlockError(f"parameters: {name} is missing")
+        if np.size(values[name]) != 1:
+            raise BlockError(f"parameters: {name} must be a single value")
     known = set(SCALARS) | set(TABLES) | {table for tables in TABLES.values() for table in tables}
     extra = sorted(set(values) - known)
     if extra:
@@ -465,9 +469,13 @@ def corner():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         name = os.environ["SIGNOFF_CORNER"]
+        process = os.environ["SIGNOFF_PROCESS"]
+        temperature = os.environ["SIGNOFF_TEMP"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise BlockError(f"environment: {missing.args[0]} is not set") from None
+    except ValueError:
+        raise BlockError("environment: SIGNOFF_VDD is not a number") from None
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BlockError(f"{path}: not found")
@@ -518,10 +526,9 @@ def corner():
     except ValueError as error:
         raise BlockError(f"noise: {error}") from None
 
-    comment = (f"Block runs at {name} ({os.environ.get('SIGNOFF_PROCESS', '?')}, {vdd:g} V, "
-               f"{os.environ.get('SIGNOFF_TEMP', '?')} C), extracted oscillator core\n"
-               f"pumps and filter at vtune = {vlock:.4f} V, where the lock sinks give "
-               f"{needed:.4g} A a side for f0 = fs\n"
+    comment = (f"Block runs at {name} ({process}, {vdd:g} V, {temperature} C), extracted oscillator core\n"
+               f"pumps and filter at vtune = {vlock:.4f} V, where the mirror and the lock sinks "
+               f"give the {needed:.4g} A a side of f0 = fs\n"
                "filter_r, filter_c1 and filter_c2 from an AC run at vtune")
     write_params(folder / "params.txt", values, comment)
 

@@ -171,6 +171,7 @@ def test_writer_keeps_nine_digits(tmp_path):
     (lambda values: values.update(lock_vtune=[0.3, 0.2, 0.1]), "does not rise"),
     (lambda values: values.update(pfd_reset=float("nan")), "pfd_reset is not finite"),
     (lambda values: values.update(stray=1.0), "unknown names stray"),
+    (lambda values: values.update(osc_dead=[1e-8, 2e-8]), "osc_dead must be a single value"),
 ])
 def test_writer_refuses_a_bad_set(tmp_path, change, words):
     values = parameters()
