@@ -20,7 +20,6 @@ INCLUDE = ".include $ROOT/circuits/frontend.spice"
 KIT_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n"
 
 
 class BenchError(Exception):
@@ -86,13 +85,12 @@ def transistor_deck(template, header, netlist, library_text=None):
 def run_ngspice(deck_text, folder, name):
     """Run one deck in folder with its log in NAME.log; a failed run raises."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                              stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
@@ -135,8 +133,8 @@ def model_figures(folder, settings):
     blocks.mkdir(parents=True, exist_ok=True)
     try:
         with open(blocks / "blocks.log", "w") as log, contextlib.redirect_stdout(log):
-            params = model_blocks.measure(blocks)
-    except (OSError, ValueError, RuntimeError) as error:
+            params = model_blocks.corner(blocks)
+    except (model_blocks.BlockError, OSError, ValueError, RuntimeError) as error:
         raise BenchError(f"block runs: {error}") from None
     try:
         bits = rnm.run(params, clocks=int(settings["counted"]), vin=settings["vin"],

@@ -463,9 +463,10 @@ def write_params(path, values, comment):
 
 # corner run
 
-def corner():
+def corner(folder=None):
+    """Every block run at the environment's corner, in folder (default SIGNOFF_DIR); returns params.txt."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(folder or os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         name = os.environ["SIGNOFF_CORNER"]
@@ -531,6 +532,7 @@ def corner():
                f"give the {needed:.4g} A a side of f0 = fs\n"
                "filter_r, filter_c1 and filter_c2 from an AC run at vtune")
     write_params(folder / "params.txt", values, comment)
+    return folder / "params.txt"
 
 
 def read_text(folder, filename):
