@@ -144,6 +144,23 @@ def test_the_reset_level_may_sit_above_the_ramp():
     assert phase[0] == pytest.approx(0.5, abs=0.01)
 
 
+def test_an_instant_after_the_reset_began_reads_a_whole_cycle():
+    # the reset switch lifts the node for 0.6 ns before the pulse crosses at the wrap
+    wraps = np.arange(4) * PERIOD
+    step = 0.05e-9
+    time, node = ramp_record(wraps, 40e-9, step=step)
+    early = 0.6e-9
+    for wrap in wraps[1:]:
+        lifted = (time >= wrap - early) & (time < wrap)
+        node[lifted] = TRIP + (TOP - TRIP) * (time[lifted] - wrap + early) / 2e-9
+    instants = np.array([PERIOD - 0.1e-9, 2 * PERIOD - 0.4e-9, 3 * PERIOD - 0.7e-9])
+    phase, _ = waves.ramp_phases(time, node, wraps, instants)
+    assert phase[:2] == pytest.approx([1.0, 1.0])
+    assert phase[2] == pytest.approx(1.0 - 0.7e-9 / (PERIOD - 40e-9) * 0.98, abs=1e-4)
+    c = waves.mean_phase(phase, np.full(3, 0.66))
+    assert np.all(waves.phase_distance(c, 0.33) < 1e-3)
+
+
 def test_a_node_that_does_not_ramp_fails():
     wraps = np.arange(3) * PERIOD
     time = np.arange(-PERIOD, 3 * PERIOD, 10e-9)

@@ -80,8 +80,10 @@ MIN_SAMPLES = 4         # waveform points inside a cycle
 def cycle_ramp(time, node, start, stop, min_swing):
     """Ramp of one cycle of a timing node that ramps down between wraps at start and stop.
 
-    Returns the ramp's start (where the node leaves its reset level), that level, and the
-    trip level (the node's lowest point before the next wrap). The node sits near vdda while
+    Returns the ramp's start (where the node leaves its reset level), that level, the
+    trip level (the node's lowest point before the next wrap) and the time of that point.
+    The reset switch closes before the pulse that marks the wrap crosses, so the node turns
+    back up a little before the wrap. The node sits near vdda while
     it is reset, so the start is found by extending the line through the ramp's crossings
     one and two RAMP_STEP of the swing below the reset level back to that level. A level
     just under the reset level would place the start late by the depth over the slope."""
@@ -93,7 +95,8 @@ def cycle_ramp(time, node, start, stop, min_swing):
     values = np.concatenate([[np.interp(start, time, node)], node[first:last], [np.interp(stop, time, node)]])
     peak = int(np.argmax(values))
     top = values[peak]
-    bottom = float(np.min(values[peak:]))
+    lowest = peak + int(np.argmin(values[peak:]))
+    bottom = float(values[lowest])
     swing = top - bottom
     if not swing >= min_swing:
         raise ValueError(f"the timing node swings {swing:.3g} V in the cycle from {start:.9g} s, "
@@ -110,7 +113,7 @@ def cycle_ramp(time, node, start, stop, min_swing):
     if (ramp_start - start) / (stop - start) > MAX_DEAD:
         raise ValueError(f"the ramp of the cycle from {start:.9g} s starts "
                          f"{(ramp_start - start) / (stop - start):.3f} of a cycle after its wrap")
-    return ramp_start, float(top), bottom
+    return ramp_start, float(top), bottom, float(times[lowest])
 
 
 def ramp_phases(time, node, wraps, instants, period=None, min_swing=0.2):
@@ -120,7 +123,8 @@ def ramp_phases(time, node, wraps, instants, period=None, min_swing=0.2):
     that cycle's whole fall to the trip level, and d the cycle's dead window (wrap to the
     ramp's start) over its period. Inside the dead window it is the time since the wrap over
     the period. This is the event model's phase (model/phaselock.py): the RZ DAC bends the
-    ramp in the data half, so the time since the wrap misreads it.
+    ramp in the data half, so the time since the wrap misreads it. Between the node's lowest
+    point and the wrap the reset has begun and the ramp is complete, so the phase is 1.
 
     The dead window is timed against the cycle's own period, or against period when one is
     given. The event model times it against the clock period, and with the RZ DAC a single
@@ -149,11 +153,13 @@ def ramp_phases(time, node, wraps, instants, period=None, min_swing=0.2):
         start, stop = wraps[cycle], wraps[cycle + 1]
         if cycle not in cycles:
             cycles[cycle] = cycle_ramp(time, node, start, stop, min_swing)
-        ramp_start, top, bottom = cycles[cycle]
+        ramp_start, top, bottom, lowest = cycles[cycle]
         length = stop - start if period is None else period
         share = (ramp_start - start) / length
         if instant < ramp_start:
             phase[index] = (instant - start) / length
+        elif instant >= lowest:
+            phase[index] = 1.0
         else:
             fall = (top - np.interp(instant, time, node)) / (top - bottom)
             phase[index] = share + min(max(fall, 0.0), 1.0) * (1 - share)
