@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.quantizer import chop_states
+from model.chopping import chop_states
 
 MAX_EVENTS = 12
 NEWTON_STEPS = 5

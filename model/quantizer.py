@@ -5,6 +5,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model.chopping import chop_states
+from model.phaselock import simulate_locked
+
 MAX_WRAPS = 4
 NEWTON_STEPS = 4
 
@@ -35,22 +38,6 @@ class Loop:
     @property
     def gm(self):
         return self.i_dac / (2 * self.full_scale)
-
-
-def chop_states(clocks, chop_clocks=16, chop_edge="rise"):
-    """Chopper state (0 straight, 1 crossed) in the high and low half of every clock."""
-    if chop_clocks < 2 or chop_clocks % 2:
-        raise ValueError("chop_clocks must be even and at least 2")
-    half = chop_clocks // 2
-    index = np.arange(clocks)
-    high = (index // half) % 2
-    if chop_edge == "rise":
-        low = high
-    elif chop_edge == "fall":
-        low = ((index + 1) // half) % 2
-    else:
-        raise ValueError(f"chop_edge must be 'rise' or 'fall', got {chop_edge!r}")
-    return high.astype(np.int8), low.astype(np.int8)
 
 
 def tone(clocks, fs, frequency, amplitude, phase=0.0):
@@ -137,7 +124,6 @@ def simulate(loop, vin, trace=False):
     when f0_ratio, g or t_dead are arrays. With loop.lock set the phase lock runs
     too, and trace=True also returns its record (model.phaselock)."""
     if loop.lock is not None:
-        from model.phaselock import simulate_locked
         return simulate_locked(loop, vin, trace)
     if trace:
         raise ValueError("trace needs loop.lock")
