@@ -310,6 +310,8 @@ def run(params, clocks, vin=0.0, tone=None, settle=0, seed=1, workdir=None, trac
                         ("steps_per_half", steps_per_half)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
             raise ValueError(f"{name} must be a whole number, got {value!r}")
+    if simulator not in ("verilator", "icarus"):
+        raise ValueError(f"simulator must be 'verilator' or 'icarus', got {simulator!r}")
     if clocks < 1 or steps_per_half < 1:
         raise ValueError("clocks and steps_per_half must be at least 1")
     total = int(settle) + int(clocks)

@@ -26,7 +26,8 @@ module rnm_loop (
   real wrap_time_p, wrap_time_n, theta_p, theta_n;
   logic up_begin_p, dn_begin_p, up_begin_n, dn_begin_n;
   real up_time_p, dn_time_p, up_time_n, dn_time_n;
-  real pump_begin, pump_charge, vtune_middle, slope_middle;
+  real up_weight_p, dn_weight_p, up_weight_n, dn_weight_n, offset_weight;
+  real pump_begin, pump_charge, pump_weighted, vtune_middle, slope_middle;
 
   rnm_timebase timebase (
     .start, .tick, .done, .length, .clock, .clk, .chop, .data,
@@ -81,23 +82,26 @@ module rnm_loop (
   // Phase lock
   rnm_phase_detector detector_p (
     .start, .tick, .length, .fall_begin, .wrap(wrap_p), .wrap_time(wrap_time_p),
-    .up_begin(up_begin_p), .dn_begin(dn_begin_p), .up_time(up_time_p), .dn_time(dn_time_p)
+    .up_begin(up_begin_p), .dn_begin(dn_begin_p), .up_time(up_time_p), .dn_time(dn_time_p),
+    .up_weight(up_weight_p), .dn_weight(dn_weight_p)
   );
 
   rnm_phase_detector detector_n (
     .start, .tick, .length, .fall_begin, .wrap(wrap_n), .wrap_time(wrap_time_n),
-    .up_begin(up_begin_n), .dn_begin(dn_begin_n), .up_time(up_time_n), .dn_time(dn_time_n)
+    .up_begin(up_begin_n), .dn_begin(dn_begin_n), .up_time(up_time_n), .dn_time(dn_time_n),
+    .up_weight(up_weight_n), .dn_weight(dn_weight_n)
   );
 
   rnm_charge_pump charge_pump (
     .length, .up_begin_p, .dn_begin_p, .up_begin_n, .dn_begin_n,
     .up_time_p, .dn_time_p, .up_time_n, .dn_time_n,
-    .current_begin(pump_begin), .charge(pump_charge)
+    .up_weight_p, .dn_weight_p, .up_weight_n, .dn_weight_n, .offset_weight,
+    .current_begin(pump_begin), .charge(pump_charge), .weighted(pump_weighted)
   );
 
   rnm_loop_filter loop_filter (
     .start, .tick, .length, .current_begin(pump_begin), .charge(pump_charge),
-    .vtune, .vtune_middle, .slope_middle
+    .weighted(pump_weighted), .offset_weight, .vtune, .vtune_middle, .slope_middle
   );
 
   rnm_lock_sinks lock_sinks (

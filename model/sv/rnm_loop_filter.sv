@@ -1,8 +1,9 @@
 `timescale 1ns / 1fs
 // Loop filter: R in series with C1, and C2, from vtune to ground.
 //
-// The state is the total charge C1 v1 + C2 v2 and the voltage across R. Under a constant
-// current both follow in closed form; the interval's charge is applied as its mean current.
+// The state is the total charge C1 v1 + C2 v2 and the voltage across R. The total takes the
+// interval's charge, and the voltage across R relaxes with R C1 C2 / (C1 + C2) while each
+// pump pulse adds to it by its weighted on-time, so both are exact at the interval's end.
 // The middle of the interval is predicted with the pump state at its start, for the lock sinks.
 module rnm_loop_filter
   import rnm_params::*;
@@ -12,6 +13,8 @@ module rnm_loop_filter
   input  real  length,
   input  real  current_begin,
   input  real  charge,
+  input  real  weighted,
+  output real  offset_weight,
   output real  vtune,
   output real  vtune_middle,
   output real  slope_middle
@@ -27,6 +30,8 @@ module rnm_loop_filter
     across = 0.0;
   end
 
+  always_comb offset_weight = 1.0 - $exp(-length / time_constant);
+
   always_comb begin : middle
     real settled, left;
     vtune = (total + filter_c1 * across) / capacitance;
@@ -36,12 +41,9 @@ module rnm_loop_filter
     slope_middle = (current_begin - filter_c1 * left / time_constant) / capacitance;
   end
 
-  always @(posedge tick) begin : update
-    real current, settled;
-    current = charge / length;
-    settled = current * filter_r * filter_c1 / capacitance;
+  always @(posedge tick) begin
     total <= total + charge;
-    across <= settled + (across - settled) * $exp(-length / time_constant);
+    across <= across * $exp(-length / time_constant) + weighted * filter_r * filter_c1 / capacitance;
   end
 
 endmodule

@@ -4,7 +4,9 @@
 // UP is set by CLK falling (the reference, at the start of the interval when fall_begin is
 // high) and DN by the oscillator's wrap. Once both are set, both stay on for pfd_reset and are
 // then cleared together; an edge that arrives while they are being cleared is lost. The
-// outputs are the time UP and DN are on in the interval.
+// outputs are the time UP and DN are on in the interval, and the same on-times weighted by
+// the loop filter's decay to the end of the interval (its R C1 C2 time constant), which the
+// filter needs to place each pulse exactly.
 module rnm_phase_detector
   import rnm_params::*;
 (
@@ -17,7 +19,9 @@ module rnm_phase_detector
   output logic up_begin,
   output logic dn_begin,
   output real  up_time,
-  output real  dn_time
+  output real  dn_time,
+  output real  up_weight,
+  output real  dn_weight
 );
 
   localparam int EVENTS = 6;
@@ -30,6 +34,15 @@ module rnm_phase_detector
   real clear_left;
   logic next_up, next_dn, next_clearing;
   real next_clear_left;
+  real time_constant;
+
+  always @(posedge start)
+    time_constant = filter_r * filter_c1 * filter_c2 / (filter_c1 + filter_c2);
+
+  // exp(-(length - b)/tau) - exp(-(length - a)/tau) for a pulse from a to b
+  function automatic real weight(real a, real b, real length, real tau);
+    return $exp(-(length - b) / tau) - $exp(-(length - a) / tau);
+  endfunction
 
   // state just after the reference edge, which never waits on the wrap
   always_comb begin
@@ -56,6 +69,8 @@ module rnm_phase_detector
     now = 0.0;
     up_time = 0.0;
     dn_time = 0.0;
+    up_weight = 0.0;
+    dn_weight = 0.0;
     finished = 1'b0;
 
     // the earliest edge next, and at a tie the clear, then the reference, then the wrap
@@ -76,8 +91,14 @@ module rnm_phase_detector
       end
       if (kind == NONE) finished = 1'b1;
 
-      if (set_up) up_time += next_event - now;
-      if (set_dn) dn_time += next_event - now;
+      if (set_up) begin
+        up_time += next_event - now;
+        up_weight += weight(now, next_event, length, time_constant);
+      end
+      if (set_dn) begin
+        dn_time += next_event - now;
+        dn_weight += weight(now, next_event, length, time_constant);
+      end
       now = next_event;
 
       case (kind)

@@ -38,7 +38,7 @@ module rnm_tb;
   end
 
   always @(posedge tick)
-    if (clock_end) vin <= stimulus(clock + 1);
+    if (clock_end && clock + 1 < clocks) vin <= stimulus(clock + 1);
 
   // registers hold the state at CLK rising until the first interval of the clock ends
   always @(negedge tick)

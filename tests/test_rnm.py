@@ -1,0 +1,166 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import rnm
+from model.phaselock import Lock, lock_point
+from model.quantizer import Loop, simulate, tone
+from tools import measure
+
+TYPICAL = Path(__file__).parent / "cases" / "model_params_tt.txt"
+FS = 512e3
+FULL_SCALE = 0.02
+
+# the event model at the architecture's operating point
+LOOP = Loop(f0_ratio=1.0, g=0.3, i_osc=0.65e-6, t_dead=50e-9, tau=100e-9, offset=2e-3,
+            mismatch=0.0003, noise_density=4e-6 / math.sqrt(999),
+            lock=Lock(i_cp=12e-9, sink=0.32, r=1.5e6, c1=16e-12, c2=0.9e-12, gm=2.3e-6,
+                      i_lock=0.45e-6))
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return rnm.read_params(TYPICAL)
+
+
+def test_typical_file_reads_back(tmp_path, typical):
+    assert set(typical) == set(rnm.NAMES)
+    copy = tmp_path / "copy.txt"
+    rnm.write_params(copy, typical, "round trip")
+    again = rnm.read_params(copy)
+    for name in rnm.NAMES:
+        assert np.allclose(again[name], typical[name], rtol=1e-11, atol=0)
+    assert copy.read_text().startswith("# round trip\n")
+
+
+def test_ramp_density_within_a_step(typical):
+    settle, stretch, stretches = 256, 256, 64
+    ramp = np.linspace(-0.0195, 0.0195, stretch * stretches)
+    vin = np.concatenate([np.full(settle, ramp[0]), ramp])
+    bits = rnm.run(typical, ramp.size, vin=vin, settle=settle)
+    density = bits.reshape(stretches, stretch).mean(axis=1)
+    ideal = (1 + ramp.reshape(stretches, stretch).mean(axis=1) / FULL_SCALE) / 2
+    error = np.abs(density - ideal)
+    assert error.max() <= 1 / stretch, f"worst stretch off by {error.max() * stretch:.2f} steps"
+
+
+def test_sndr_matches_the_event_model(tmp_path):
+    clocks, settle = 2**16, 256
+    frequency = measure.coherent_tone(FS, clocks, 100)
+    amplitude = FULL_SCALE * 10 ** (-4 / 20)
+    params = rnm.event_model_params(LOOP)
+    rnm.write_params(tmp_path / "event_model.txt", params, "event model at the operating point")
+
+    bits = rnm.run(tmp_path / "event_model.txt", clocks, tone=(amplitude, frequency),
+                   settle=settle, workdir=tmp_path / "run")
+    reference = simulate(LOOP, tone(clocks + settle, FS, frequency, amplitude))[settle:]
+    model_sndr = measure.sndr(bits, FS, frequency)
+    reference_sndr = measure.sndr(reference, FS, frequency)
+    assert model_sndr > 55
+    assert abs(model_sndr - reference_sndr) < 1.0, (model_sndr, reference_sndr)
+
+
+def test_follows_the_event_model_clock_by_clock():
+    quiet = replace(LOOP, noise_density=0.0)
+    vin = np.full(300, 0.007)
+    bits, record = rnm.run(rnm.event_model_params(quiet), 300, vin=0.007, trace=True)
+    reference, lock = simulate(quiet, vin, trace=True)
+    assert np.array_equal(bits[:100], reference[:100])
+    assert np.abs(record["c"][:100] - lock["c"][:100]).max() < 2e-3
+    assert np.abs(record["vtune"][:100] - 0.85 - lock["vtune"][:100]).max() < 1e-3
+
+
+@pytest.mark.parametrize("offset_share", [0.32, 0.2])
+def test_lock_settles_where_the_pumps_put_it(typical, offset_share):
+    params = dict(typical, pump_offset=offset_share * typical["pump_up_p"])
+    _, record = rnm.run(params, 700, trace=True)
+    c = record["c"]
+    assert abs(lock_point(c[400:]) - rnm.lock_point_of(params)) < 0.01
+    assert np.ptp(c[400:]) < 0.03
+    assert abs(lock_point(c[128:]) - lock_point(c[400:])) < 0.02
+
+
+def test_icarus_and_verilator_agree(typical, tmp_path):
+    fast, fast_record = rnm.run(typical, 120, vin=0.004, trace=True, workdir=tmp_path / "verilator")
+    slow, slow_record = rnm.run(typical, 120, vin=0.004, trace=True, workdir=tmp_path / "icarus",
+                                simulator="icarus")
+    assert np.array_equal(fast, slow)
+    assert np.allclose(fast_record["c"], slow_record["c"], rtol=0, atol=1e-9)
+
+
+def test_noise_is_seeded(typical):
+    first = rnm.run(typical, 2000, vin=0.003, seed=3)
+    assert np.array_equal(first, rnm.run(typical, 2000, vin=0.003, seed=3))
+    assert not np.array_equal(first, rnm.run(typical, 2000, vin=0.003, seed=4))
+
+
+def test_log_stays_off_standard_output(typical, tmp_path, capfd):
+    rnm.run(typical, 50, workdir=tmp_path)
+    captured = capfd.readouterr()
+    assert captured.out == "" and captured.err == ""
+    assert "clocks" in (tmp_path / rnm.LOG).read_text()
+
+
+def test_simulation_failure_is_one_line(typical):
+    # a frequency table that reaches zero above the currents the loop starts with
+    params = dict(typical, osc_i=np.array([0.6e-6, 0.7e-6]), osc_fp=np.array([1e5, 5.2e5]),
+                  osc_fn=np.array([1e5, 5.2e5]))
+    with pytest.raises(RuntimeError) as error:
+        rnm.run(params, 50)
+    message = str(error.value)
+    assert "\n" not in message and "frequency table" in message
+
+
+def _lines(path):
+    return path.read_text().splitlines()
+
+
+@pytest.mark.parametrize("change, problem", [
+    (lambda lines: [line for line in lines if not line.startswith("filter_c2 ")], "missing filter_c2"),
+    (lambda lines: lines[: len(lines) // 2], "missing"),
+    (lambda lines: lines + ["sum_pole 1e-7"], "unknown name sum_pole"),
+    (lambda lines: [line.replace("filter_r 1500000", "filter_r 1.5M") for line in lines],
+     "filter_r has a value that is not a number"),
+    (lambda lines: [line + " 1e-7" if line.startswith("osc_fp ") else line for line in lines],
+     "osc_fp has 30 values but its axis osc_i has 29"),
+    (lambda lines: [line.replace("gm_vin -0.03 ", "gm_vin 0.03 ") for line in lines],
+     "axis gm_vin is not ascending"),
+    (lambda lines: [line for line in lines if not line.startswith("gm_")]
+     + ["gm_vin -0.03 0 0.03"] + [f"{name} 1e-7 2e-7 3e-7" for name in rnm.TABLES["gm_vin"]],
+     "gm_vin has 3 points"),
+    (lambda lines: lines + ["fs 1e6"], "fs is given twice"),
+    (lambda lines: [line.replace("pump_offset ", "pump_offset -") for line in lines],
+     "pump_offset must be positive"),
+    (lambda lines: ["fs"] + lines[1:], "has no value"),
+])
+def test_bad_parameter_file_names_the_problem(tmp_path, change, problem):
+    path = tmp_path / "broken.txt"
+    path.write_text("\n".join(change(_lines(TYPICAL))) + "\n")
+    with pytest.raises(ValueError) as error:
+        rnm.read_params(path)
+    message = str(error.value)
+    assert str(path) in message and problem in message and "\n" not in message
+
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        rnm.read_params(tmp_path / "absent.txt")
+    with pytest.raises(ValueError, match="cannot read"):
+        rnm.run(tmp_path / "absent.txt", 10)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(clocks=0),
+    dict(clocks=10, settle=-1),
+    dict(clocks=10, vin=np.zeros(3)),
+    dict(clocks=10, vin=np.zeros(10), tone=(0.01, 100.0)),
+    dict(clocks=10, tone=(0.01,)),
+    dict(clocks=10, vin=math.nan),
+    dict(clocks=10, simulator="spice"),
+])
+def test_bad_run_arguments(typical, arguments):
+    with pytest.raises(ValueError):
+        rnm.run(typical, **arguments)
