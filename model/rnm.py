@@ -297,7 +297,7 @@ def _config_lines(values, settings):
 
 
 def run(params, clocks, vin=0.0, tone=None, settle=0, seed=1, workdir=None, trace=False,
-        steps_per_half=8, simulator="verilator"):
+        steps_per_half=16, simulator="verilator"):
     """DOUT of the SV model over the last `clocks` of settle + clocks clocks.
 
     params is a parameter file or a dict. vin is a DC input (V) or a record of one value a
@@ -366,7 +366,7 @@ def run(params, clocks, vin=0.0, tone=None, settle=0, seed=1, workdir=None, trac
             text = stream.read()
         fatal = [line for line in text.splitlines() if "fatal" in line.lower() or "error" in line.lower()]
         if result.returncode != 0 or fatal:
-            _fail(f"simulation failed ({fatal[-1].strip() if fatal else f'exit {result.returncode}'})", log)
+            _fail(f"simulation failed ({fatal[0].strip() if fatal else f'exit {result.returncode}'})", log)
         try:
             bits = np.loadtxt(folder / "dout.txt", dtype=np.uint8, ndmin=1)
         except (OSError, ValueError):
