@@ -136,8 +136,11 @@ def model_figures(folder, settings):
             params = model_blocks.corner(blocks)
     except (model_blocks.BlockError, OSError, ValueError, RuntimeError) as error:
         raise BenchError(f"block runs: {error}") from None
+    # the transistor transient has no noise sources, so the model runs without its own
     try:
-        bits = rnm.run(params, clocks=int(settings["counted"]), vin=settings["vin"],
+        values = rnm.read_params(params)
+        values.update(noise_input=0.0, noise_vtune=0.0)
+        bits = rnm.run(values, clocks=int(settings["counted"]), vin=settings["vin"],
                        settle=int(settings["settle"]), workdir=folder / "model")
     except (OSError, ValueError, RuntimeError) as error:
         raise BenchError(f"model: {error}") from None

@@ -12,7 +12,6 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ROOT / "model" / "sv"
-CACHE = ROOT / "build" / "rnm"
 TOP = "rnm_tb"
 LOG = "rnm.log"
 
@@ -238,8 +237,8 @@ def _fail(problem, log):
     raise RuntimeError(f"rnm: {problem}; see {log}")
 
 
-def _build(simulator, log):
-    """Compiled model, shared between runs by a hash of the sources and the tool version."""
+def _build(simulator, log, cache):
+    """Compiled model in cache, reused there by a hash of the sources and the tool version."""
     sources = _sources()
     if simulator == "verilator":
         version = _tool_version(["verilator", "--version"])
@@ -252,15 +251,15 @@ def _build(simulator, log):
     digest = hashlib.sha256(version.encode())
     for path in sources:
         digest.update(path.name.encode() + path.read_bytes())
-    target = CACHE / f"{simulator}-{digest.hexdigest()[:16]}"
+    target = cache / f"{simulator}-{digest.hexdigest()[:16]}"
     program = target / ("rnm_sim" if simulator == "verilator" else "rnm.vvp")
     if program.exists():
         with open(log, "a") as stream:
             stream.write(f"rnm: reusing {program}\n")
         return program
 
-    CACHE.mkdir(parents=True, exist_ok=True)
-    scratch = Path(tempfile.mkdtemp(prefix=f"{simulator}-", dir=CACHE))
+    cache.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=f"{simulator}-", dir=cache))
     if simulator == "verilator":
         command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                    "-j", "1", "--top-module", TOP, "-Mdir", str(scratch / "obj"),
@@ -297,14 +296,16 @@ def _config_lines(values, settings):
 
 
 def run(params, clocks, vin=0.0, tone=None, settle=0, seed=1, workdir=None, trace=False,
-        steps_per_half=16, simulator="verilator"):
+        steps_per_half=16, simulator="verilator", build_dir=None):
     """DOUT of the SV model over the last `clocks` of settle + clocks clocks.
 
     params is a parameter file or a dict. vin is a DC input (V) or a record of one value a
     clock over settle + clocks clocks; tone = (amplitude, frequency) is added on a DC input
     with the tone's phase 0 at the first clock. The run starts as after a supply ramp, both
     phases at 0 and vtune at vtune_start. With trace=True a dict with the mean phase c at every
-    CLK rising ("c") and vtune ("vtune") is returned too, over the same clocks."""
+    CLK rising ("c") and vtune ("vtune") is returned too, over the same clocks. The model is
+    compiled in build_dir, by default a folder inside the run's own, so that no run reuses
+    another's build unless asked to."""
     values = read_params(params) if not isinstance(params, dict) else _check(params, "params")
     for name, value in (("clocks", clocks), ("settle", settle), ("seed", seed),
                         ("steps_per_half", steps_per_half)):
@@ -344,7 +345,7 @@ def run(params, clocks, vin=0.0, tone=None, settle=0, seed=1, workdir=None, trac
     log.write_text("")
     finished = False
     try:
-        program = _build(simulator, log)
+        program = _build(simulator, log, Path(build_dir) if build_dir else folder / "build")
         settings = {"clocks": total, "steps_per_half": steps_per_half, "seed": seed,
                     "trace": int(bool(trace)), "vin_record": int(record is not None),
                     "vin_dc": dc, "tone_amplitude": amplitude, "tone_frequency": frequency}

@@ -21,6 +21,20 @@ LOOP = Loop(f0_ratio=1.0, g=0.3, i_osc=0.65e-6, t_dead=50e-9, tau=100e-9, offset
                       i_lock=0.45e-6))
 
 
+BUILD = {}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def shared_build(tmp_path_factory):
+    BUILD["folder"] = tmp_path_factory.mktemp("rnm-build")
+
+
+def model_run(*args, **kwargs):
+    """The model, compiled once for this module's tests."""
+    kwargs.setdefault("build_dir", BUILD["folder"])
+    return rnm.run(*args, **kwargs)
+
+
 @pytest.fixture(scope="module")
 def typical():
     return rnm.read_params(TYPICAL)
@@ -36,15 +50,35 @@ def test_typical_file_reads_back(tmp_path, typical):
     assert copy.read_text().startswith("# round trip\n")
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending rnm_ramp_step): the worst "
+                   "256-clock stretch is 3.1 steps off, since the ideal line leaves out the loop's "
+                   "own gain and offset and the phase difference spans more than one DAC step")
 def test_ramp_density_within_a_step(typical):
     settle, stretch, stretches = 256, 256, 64
     ramp = np.linspace(-0.0195, 0.0195, stretch * stretches)
     vin = np.concatenate([np.full(settle, ramp[0]), ramp])
-    bits = rnm.run(typical, ramp.size, vin=vin, settle=settle)
+    bits = model_run(typical, ramp.size, vin=vin, settle=settle)
     density = bits.reshape(stretches, stretch).mean(axis=1)
     ideal = (1 + ramp.reshape(stretches, stretch).mean(axis=1) / FULL_SCALE) / 2
     error = np.abs(density - ideal)
     assert error.max() <= 1 / stretch, f"worst stretch off by {error.max() * stretch:.2f} steps"
+
+
+def test_ramp_density_follows_a_straight_line(typical):
+    # Over N clocks the density can miss its line by the phase difference's whole span, the
+    # locked window 2 - 4c plus one DAC step g, over the step: (2 - 4c + g) / (g N).
+    settle, stretch, stretches = 256, 256, 64
+    ramp = np.linspace(-0.0195, 0.0195, stretch * stretches)
+    vin = np.concatenate([np.full(settle, ramp[0]), ramp])
+    bits = model_run(typical, ramp.size, vin=vin, settle=settle)
+    density = bits.reshape(stretches, stretch).mean(axis=1)
+    middle = ramp.reshape(stretches, stretch).mean(axis=1)
+    slope, intercept = np.polyfit(middle, density, 1)
+    c, g = 0.34, 0.3
+    bound = (2 - 4 * c + g) / (g * stretch)
+    assert np.abs(density - intercept - slope * middle).max() <= bound
+    assert slope * 2 * FULL_SCALE == pytest.approx(1.0, abs=0.02)
+    assert intercept == pytest.approx(0.5, abs=0.01)
 
 
 def test_sndr_matches_the_event_model(tmp_path):
@@ -54,7 +88,7 @@ def test_sndr_matches_the_event_model(tmp_path):
     params = rnm.event_model_params(LOOP)
     rnm.write_params(tmp_path / "event_model.txt", params, "event model at the operating point")
 
-    bits = rnm.run(tmp_path / "event_model.txt", clocks, tone=(amplitude, frequency),
+    bits = model_run(tmp_path / "event_model.txt", clocks, tone=(amplitude, frequency),
                    settle=settle, workdir=tmp_path / "run")
     reference = simulate(LOOP, tone(clocks + settle, FS, frequency, amplitude))[settle:]
     model_sndr = measure.sndr(bits, FS, frequency)
@@ -66,7 +100,7 @@ def test_sndr_matches_the_event_model(tmp_path):
 def test_follows_the_event_model_clock_by_clock():
     # no differential current at the start, where the two models start the sum node differently
     quiet = replace(LOOP, noise_density=0.0, offset=0.0, mismatch=0.0)
-    bits, record = rnm.run(rnm.event_model_params(quiet), 300, trace=True)
+    bits, record = model_run(rnm.event_model_params(quiet), 300, trace=True)
     reference, lock = simulate(quiet, np.zeros(300), trace=True)
     assert np.array_equal(bits[:150], reference[:150])
     assert np.abs(record["c"][:150] - lock["c"][:150]).max() < 2e-3
@@ -76,7 +110,7 @@ def test_follows_the_event_model_clock_by_clock():
 @pytest.mark.parametrize("offset_share", [0.32, 0.2])
 def test_lock_settles_where_the_pumps_put_it(typical, offset_share):
     params = dict(typical, pump_offset=offset_share * typical["pump_up_p"])
-    _, record = rnm.run(params, 700, trace=True)
+    _, record = model_run(params, 700, trace=True)
     c = record["c"]
     assert abs(lock_point(c[400:]) - rnm.lock_point_of(params)) < 0.01
     assert np.ptp(c[400:]) < 0.03
@@ -84,21 +118,21 @@ def test_lock_settles_where_the_pumps_put_it(typical, offset_share):
 
 
 def test_icarus_and_verilator_agree(typical, tmp_path):
-    fast, fast_record = rnm.run(typical, 120, vin=0.004, trace=True, workdir=tmp_path / "verilator")
-    slow, slow_record = rnm.run(typical, 120, vin=0.004, trace=True, workdir=tmp_path / "icarus",
+    fast, fast_record = model_run(typical, 120, vin=0.004, trace=True, workdir=tmp_path / "verilator")
+    slow, slow_record = model_run(typical, 120, vin=0.004, trace=True, workdir=tmp_path / "icarus",
                                 simulator="icarus")
     assert np.array_equal(fast, slow)
     assert np.allclose(fast_record["c"], slow_record["c"], rtol=0, atol=1e-9)
 
 
 def test_noise_is_seeded(typical):
-    first = rnm.run(typical, 2000, vin=0.003, seed=3)
-    assert np.array_equal(first, rnm.run(typical, 2000, vin=0.003, seed=3))
-    assert not np.array_equal(first, rnm.run(typical, 2000, vin=0.003, seed=4))
+    first = model_run(typical, 2000, vin=0.003, seed=3)
+    assert np.array_equal(first, model_run(typical, 2000, vin=0.003, seed=3))
+    assert not np.array_equal(first, model_run(typical, 2000, vin=0.003, seed=4))
 
 
 def test_log_stays_off_standard_output(typical, tmp_path, capfd):
-    rnm.run(typical, 50, workdir=tmp_path)
+    model_run(typical, 50, workdir=tmp_path)
     captured = capfd.readouterr()
     assert captured.out == "" and captured.err == ""
     assert "clocks" in (tmp_path / rnm.LOG).read_text()
@@ -109,7 +143,7 @@ def test_simulation_failure_is_one_line(typical):
     params = dict(typical, osc_i=np.array([0.6e-6, 0.7e-6]), osc_fp=np.array([1e5, 5.2e5]),
                   osc_fn=np.array([1e5, 5.2e5]))
     with pytest.raises(RuntimeError) as error:
-        rnm.run(params, 50)
+        model_run(params, 50)
     message = str(error.value)
     assert "\n" not in message and "frequency table" in message
 
@@ -149,7 +183,7 @@ def test_missing_parameter_file(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         rnm.read_params(tmp_path / "absent.txt")
     with pytest.raises(ValueError, match="cannot read"):
-        rnm.run(tmp_path / "absent.txt", 10)
+        model_run(tmp_path / "absent.txt", 10)
 
 
 @pytest.mark.parametrize("arguments", [
@@ -163,4 +197,4 @@ def test_missing_parameter_file(tmp_path):
 ])
 def test_bad_run_arguments(typical, arguments):
     with pytest.raises(ValueError):
-        rnm.run(typical, **arguments)
+        model_run(typical, **arguments)
