@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv test pytest signoff pending loop loop-typical loop-corners lock tables study study-lock headroom crossings layout
+.PHONY: venv test pytest signoff pending loop loop-typical loop-corners loop-overload lock model-blocks model-amplitude model-dc tables study study-lock headroom crossings layout
 
 venv: $(VENV)/installed
 
@@ -55,6 +55,23 @@ loop-typical: layout
 # loop_density's two inputs at every corner, JOBS at a time: about 90 minutes with JOBS=3, 45 with JOBS=6
 loop-corners: layout
 	signoff sim $(RECORDS) loop --corner tt,ss_cold,ff_hot --at vin=-0.01,0.01 -j $(JOBS)
+
+# the loop beyond full scale at typical, +-30 mV, JOBS at a time: about 60 minutes with JOBS=2
+loop-overload: layout
+	signoff sim $(RECORDS) loop --corner tt --at vin=-0.03,0.03 -j $(JOBS)
+
+# the model bench's block runs at every corner, JOBS at a time: about 5 minutes with JOBS=3
+MODEL_RUNS := build/model_records/blocks
+model-blocks: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(MODEL_RUNS)
+
+# SNDR and SFDR of the model against tone amplitude at every corner: about 10 minutes
+model-amplitude: model-blocks
+	$(PYTHON) -m model.records amplitude $(MODEL_RUNS)/spec/model/*/blocks/params.txt
+
+# the model's density over +-20 mV in 0.1 mV steps at every corner, for stuck codes: about 10 minutes
+model-dc: model-blocks
+	$(PYTHON) -m model.records dc $(MODEL_RUNS)/spec/model/*/blocks/params.txt
 
 # pull-in and step response of the phase lock at every corner: about 30 minutes with JOBS=3
 lock: layout

@@ -330,9 +330,13 @@ on from the table above (26 to 40).
      - Open item ``matched_pumps``.
    * - 38. One command for the loop and the model couples their failures.
      - major
-     - Belongs with the model, which is not built yet. The rule is written into the ``model``
-       item of ``signoff/pending``.
-     - Later work (pending).
+     - ``benches/loop_bench.py`` prints ``density_gap`` only from a valid transistor run and 1
+       from a voided one, names the model's figure ``model_density``, keeps the block runs'
+       and the model's logs in files of the run's folder, and exits non-zero when any
+       simulation in it fails. The block runs and the model add about 4 minutes to a tt loop
+       run (``doc/model.rst``).
+     - ``tests/test_loop_bench.py``; ``model_agreement`` (pending while the tt loop runs end at
+       the bench limit in CI).
    * - 39. The loop's density depends on the integration method by 0.023 at ff_hot.
      - major
      - A reference run (gear, reltol 1e-5, 2 ns maximum step, ff_hot, +10 mV) beside the
@@ -341,6 +345,8 @@ on from the table above (26 to 40).
      - ``doc/simulation.rst``, Reference and candidates.
    * - 40. The DC transfer bends between the rows' inputs.
      - major for SNDR
-     - Belongs with the model: a transistor DC transfer at tt and ff_hot over nine inputs
-       against the model's, recorded outside CI.
-     - Later work (pending, with the model).
+     - The model takes the Gm stage's whole DC sweep in 2.5 mV steps from the block runs, so
+       its transfer follows the stage's curve between the rows' inputs. The transistor transfer
+       over nine inputs at tt and ff_hot is not recorded yet: tt has five inputs (-15, -10, 0,
+       +10, +15 mV) and ff_hot two (doc/model.rst).
+     - Open item ``transfer_record``; the model's fine DC sweep (``make model-dc``).

@@ -340,3 +340,86 @@ above the 0.002 line. The dead window was
 (0.0140 to 0.0162 of each cycle's own period, mean 0.0151). N was in its dead window at CLK
 rising on 2 of those 32 clocks. Timing the dead window against each cycle's own period gives
 the same c and ripple to 0.0002.
+
+The reset at a wrap
+~~~~~~~~~~~~~~~~~~~
+
+The comparator's reset switch closes as resetb falls, one inverter before the pulse that marks
+the wrap, so each timing node turns back up a fraction of a nanosecond before its wrap. A CLK
+rising edge that lands in that sliver found the node already on its way up and read the phase
+as 0.86 to 0.89 where it is 1. This happened on single clocks of three of the full-length runs
+below (clocks 129 and 252 at tt and 0 mV, clock 311 at +10 mV, each with P's wrap within
+0.05 ns of CLK rising), moved c by 0.056 to 0.069 for that clock, and voided two of the runs
+through the lock check. From commit 5422b7f the readout takes an instant between the node's
+lowest point and the wrap as a whole cycle (``tests/test_waves.py``). The lock bench's three CI
+waveforms of commit b9a229e read the same lock_clocks and c with either readout.
+
+Full-length runs
+----------------
+
+These are the records that the loop rows stand on while CI cannot finish a loop run. Each is
+the committed loop deck of commit eb1bb0b (136 settling and 256 counted clocks, trapezoidal
+integration) with ``rusage all`` added after ``run``, through a scratch configuration that
+includes ``signoff/frontend.toml`` and lifts the time limit, one thread a run, eight or nine
+simulations at a time on the 8-core machine. The figures were read again from the same
+waveforms with the readout of commit 5422b7f. Every run had its toggles agree with its pulses
+and stayed locked through the 8 clocks before the count and the count itself.
+
+The time is ngspice's "Total analysis time", which is elapsed time, not CPU time (a run of
+95.5 s of analysis time took 47 s of user CPU on a core it shared with a busy loop). From the
+processes' CPU time read with ``ps`` during the runs, the tt runs had about 0.75 of a core
+(25.7 CPU-minutes at 34.5 minutes and 47 at 62) and the ss_cold runs about 0.98, so a tt run
+cost about 57 CPU-minutes here, 8.5 CPU-seconds a clock over 393 clocks, at 1530 to 1540
+accepted timepoints a clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vin
+     - Density (ones of 256)
+     - Error (max 0.04)
+     - c
+     - Power (uW)
+     - Elapsed (min)
+   * - tt, -15 mV
+     - 0.1172 (30)
+     - 0.0078
+     - 0.333
+     - 8.74
+     - 79.0
+   * - tt, -10 mV
+     - 0.2695 (69)
+     - 0.0195
+     - 0.326
+     - 8.75
+     - 76.0
+   * - tt, 0 mV
+     - 0.4883 (125)
+     - 0.0117
+     - 0.329
+     - 8.75
+     - 75.5
+   * - tt, +10 mV
+     - 0.7305 (187)
+     - 0.0195
+     - 0.325
+     - 8.75
+     - 76.6
+   * - tt, +15 mV
+     - 0.8555 (219)
+     - 0.0195
+     - 0.324
+     - 8.74
+     - 75.1
+   * - ss_cold, -10 mV
+     - 0.2227 (57)
+     - 0.0273
+     - 0.295
+     - 7.87
+     - 57.9
+   * - ss_cold, +10 mV
+     - 0.7813 (200)
+     - 0.0313
+     - 0.295
+     - 7.87
+     - 56.6

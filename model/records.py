@@ -44,7 +44,7 @@ def amplitude_sweep(params, folder):
     for dbfs in sorted(set(AMPLITUDES_DBFS)):
         amplitude = FULL_SCALE * 10 ** (dbfs / 20)
         bits = rnm.run(values, clocks=CLOCKS, tone=(amplitude, frequency), settle=SETTLE,
-                       workdir=folder / f"tone_{dbfs}")
+                       workdir=folder / f"tone_{dbfs}", build_dir=folder / "build")
         rows.append((dbfs, measure.sndr(bits, values["fs"], frequency),
                      measure.sfdr(bits, values["fs"], frequency)))
     return frequency, rows

@@ -345,7 +345,7 @@ def run(params, clocks, vin=0.0, tone=None, settle=0, seed=1, workdir=None, trac
     log.write_text("")
     finished = False
     try:
-        program = _build(simulator, log, Path(build_dir) if build_dir else folder / "build")
+        program = _build(simulator, log, (Path(build_dir) if build_dir else folder / "build").resolve())
         settings = {"clocks": total, "steps_per_half": steps_per_half, "seed": seed,
                     "trace": int(bool(trace)), "vin_record": int(record is not None),
                     "vin_dc": dc, "tone_amplitude": amplitude, "tone_frequency": frequency}
