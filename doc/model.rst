@@ -188,3 +188,107 @@ straight line within the quantization error above, with a gain within 2 % and a 
 density within 0.01. The test that holds each 256-clock stretch to the ideal density within one
 count of 256 fails (3.1 counts), because that bound leaves out the same quantization error, and
 it stays in as a listed miss. Broken parameter files fail with one line.
+
+Records
+-------
+
+These runs are too long for CI. Both use the parameter files of the model bench runs above (the
+three corners' ``params.txt`` copied out of their run folders) and the model of commit 85da1d9.
+
+SNDR against amplitude (``make model-amplitude``, here ``python -m model.records amplitude`` on
+those files), 2^17 clocks a point, coherent tone at 97.66 Hz, each corner's input noise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone (dBFS)
+     - tt SNDR, SFDR (dB)
+     - ss_cold
+     - ff_hot
+   * - -60
+     - 9.3, 20.6
+     - 10.3, 21.7
+     - 7.5, 19.1
+   * - -48
+     - 21.1, 34.0
+     - 21.9, 33.7
+     - 13.6, 23.4
+   * - -42
+     - 18.7, 28.1
+     - 27.8, 39.7
+     - 14.2, 21.8
+   * - -36
+     - 20.7, 27.1
+     - 21.2, 29.6
+     - 22.5, 32.3
+   * - -30
+     - 31.2, 40.0
+     - 32.1, 42.1
+     - 30.6, 41.2
+   * - -24
+     - 40.6, 52.7
+     - 40.3, 49.4
+     - 39.3, 50.3
+   * - -18
+     - 48.2, 59.9
+     - 48.9, 59.6
+     - 47.0, 58.5
+   * - -12
+     - 55.4, 67.7
+     - 55.8, 67.8
+     - 54.4, 66.1
+   * - -6
+     - 60.5, 71.5
+     - 61.1, 68.8
+     - 60.2, 71.1
+   * - -4
+     - 63.3, 70.1
+     - 61.4, 67.4
+     - 62.5, 68.9
+   * - -2
+     - 62.4, 66.9
+     - 60.5, 63.0
+     - 62.5, 65.6
+   * - 0
+     - 59.5, 62.9
+     - 23.7, 27.7
+     - 61.2, 62.6
+
+Above about -24 dBFS the SNDR follows the tone's level, as a modulator limited by its own
+quantization noise does. Between -48 and -36 dBFS it falls up to 10 dB under that line at every
+corner, where the first-order loop's idle tones land in the band. ss_cold overloads at 0 dBFS,
+because its gain is high (below).
+
+DC sweep (``make model-dc``, here ``python -m model.records dc``): -20 to +20 mV in 0.1 mV
+steps, 2048 counted clocks at each input after 128 clocks that are not counted, all in one
+model run a corner, density fitted with a straight line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain against ideal
+     - Density at 0 V
+     - Worst residual from the line
+     - Runs of 3 or more inputs with one density
+   * - tt
+     - 0.988
+     - 0.505
+     - 0.0010 (at -19.9 mV)
+     - none
+   * - ss_cold
+     - 1.042
+     - 0.507
+     - 0.148 (at +19.2 mV)
+     - density 0 from -19.4 to -19.2 mV and 1 from +18.7 to +19.1 mV
+   * - ff_hot
+     - 0.903
+     - 0.504
+     - 0.0009 (at +19.8 mV)
+     - none
+
+At tt and ff_hot there is no stuck code: the density moves at every 0.1 mV step across the
+whole range, within 0.001 of a straight line. At ss_cold the loop's gain is 4 % high in the
+model (12 % in the transistor runs at +-10 mV), so the input reaches the loop's own full scale
+at about 19.2 mV and the density sits at 0 or 1 beyond it. The open item ``full_scale_ss_cold``
+holds this.
