@@ -423,3 +423,22 @@ accepted timepoints a clock.
      - 0.295
      - 7.87
      - 56.6
+   * - ff_hot, -10 mV
+     - 0.2695 (69)
+     - 0.0195
+     - 0.383
+     - 10.22
+     - 60.5
+   * - ff_hot, +10 mV
+     - 0.7148 (183)
+     - 0.0352
+     - 0.380
+     - 10.21
+     - 61.7
+
+So every one of the nine inputs that CI would run is met outside CI: ``loop_typical`` reads
+0.0078, 0.0117 and 0.0195 at -15, 0 and +15 mV, ``loop_density`` 0.0195 to 0.0352 over the
+corners (worst ff_hot at +10 mV), and ``power`` 8.75 uW at tt and 0 mV. The slope between
+-10 and +10 mV is 0.92 times the ideal at tt, 1.12 at ss_cold and 0.89 at ff_hot, the spread
+of gm/I_D over the corners. The ff_hot runs had about 0.9 of a core (55 CPU-minutes for the
++10 mV run from ``ps``).

@@ -250,7 +250,9 @@ and the loop bench settles 72 clocks before its 256 counted clocks. The runs bel
 the circuits of commit 8c7a0a3 (the retimer and oscillator are unchanged since), one thread
 each, with other simulations on the machine, through a scratch configuration that includes
 ``signoff/frontend.toml`` and adds copies of the loop deck with other options and ``rusage all``
-after ``run``. CPU is ngspice's own analysis time.
+after ``run``. CPU here is ngspice's own "Total analysis time". That is elapsed time, not CPU
+time (``doc/loop.rst``, Full-length runs), so these figures equal the CPU only while the
+machine had free cores, as it had with two other runs beside each.
 
 Reference and candidates
 ~~~~~~~~~~~~~~~~~~~~~~~~
