@@ -50,29 +50,31 @@ def test_typical_file_reads_back(tmp_path, typical):
     assert copy.read_text().startswith("# round trip\n")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending rnm_ramp_step): the worst "
-                   "256-clock stretch is 3.1 steps off, since the ideal line leaves out the loop's "
-                   "own gain and offset and the phase difference spans more than one DAC step")
-def test_ramp_density_within_a_step(typical):
+@pytest.fixture(scope="module")
+def slow_ramp(typical):
+    """Mean input and density of each 256-clock stretch of a ramp across +-19.5 mV."""
     settle, stretch, stretches = 256, 256, 64
     ramp = np.linspace(-0.0195, 0.0195, stretch * stretches)
     vin = np.concatenate([np.full(settle, ramp[0]), ramp])
     bits = model_run(typical, ramp.size, vin=vin, settle=settle)
     density = bits.reshape(stretches, stretch).mean(axis=1)
-    ideal = (1 + ramp.reshape(stretches, stretch).mean(axis=1) / FULL_SCALE) / 2
+    return ramp.reshape(stretches, stretch).mean(axis=1), density, stretch
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending rnm_ramp_step): the worst "
+                   "256-clock stretch is 3.1 steps off, since the ideal line leaves out the loop's "
+                   "own gain and offset and the phase difference spans more than one DAC step")
+def test_ramp_density_within_a_step(slow_ramp):
+    middle, density, stretch = slow_ramp
+    ideal = (1 + middle / FULL_SCALE) / 2
     error = np.abs(density - ideal)
     assert error.max() <= 1 / stretch, f"worst stretch off by {error.max() * stretch:.2f} steps"
 
 
-def test_ramp_density_follows_a_straight_line(typical):
+def test_ramp_density_follows_a_straight_line(slow_ramp):
     # Over N clocks the density can miss its line by the phase difference's whole span, the
     # locked window 2 - 4c plus one DAC step g, over the step: (2 - 4c + g) / (g N).
-    settle, stretch, stretches = 256, 256, 64
-    ramp = np.linspace(-0.0195, 0.0195, stretch * stretches)
-    vin = np.concatenate([np.full(settle, ramp[0]), ramp])
-    bits = model_run(typical, ramp.size, vin=vin, settle=settle)
-    density = bits.reshape(stretches, stretch).mean(axis=1)
-    middle = ramp.reshape(stretches, stretch).mean(axis=1)
+    middle, density, stretch = slow_ramp
     slope, intercept = np.polyfit(middle, density, 1)
     c, g = 0.34, 0.3
     bound = (2 - 4 * c + g) / (g * stretch)
