@@ -381,3 +381,27 @@ each closing switch shared charge with vtune. A tail of eight devices let tt and
 (92 and 79 clocks) but left ss_cold unlocked and put the ff_hot overshoot at 145 %
 (``doc/phase_lock.rst``, Attempts). Not mended: the steered pumps stay out of the circuit, and the
 open items ``matched_pumps`` and ``pull_in_64`` stand.
+
+Phase readout misread a clock at a wrap
+---------------------------------------
+
+Two full-length loop runs at tt (0 and +10 mV, commit eb1bb0b) were voided by their lock check
+although their densities were within 0.02 of ideal. On one clock of each (and one more of the
+0 mV run, before the count) P's wrap fell within 0.05 ns after CLK rising, and the readout gave
+P's phase as 0.86 to 0.89 instead of 1. The comparator's reset switch closes one inverter before
+the pulse that marks the wrap, so the timing node had already turned back up, and the readout
+took the node's height on its way up as a point on the ramp. Fix: an instant between the node's
+lowest point in the cycle and the wrap reads a whole cycle (``tools/waves.py``, commit 5422b7f),
+with a test that lifts the node before the wrap. The same waveforms then read locked, with c
+within 0.009 of its mean on every counted clock (``doc/loop.rst``).
+
+Full scale under 20 mV at ss_cold (open)
+-----------------------------------------
+
+The loop's gain is gm/I_D, and both come from ibias, but their ratio still moves over the
+corners. The transistor runs at +-10 mV read a slope of 0.92 times the ideal at tt, 1.12 at
+ss_cold and 0.89 at ff_hot, and the model from the ss_cold block runs overloads above about
++-19.2 mV, where its 0 dBFS tone reads 23.7 dB (``doc/model.rst``, Records). The density rows
+hold, since they are taken at +-10 mV, but a user at ss_cold loses the top 4 to 10 % of the
+input range. Not mended: the DAC's share of I_D against the pair's gm would need trimming or a
+gm that tracks the DAC unit over the corners. Open item ``full_scale_ss_cold``.
