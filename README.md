@@ -26,40 +26,24 @@ inp, inn ---+--> input chopper --> PMOS pair --> sump, sumn --> NMOS mirrors -->
 ## Status
 
 The whole loop runs on transistors at every corner with the oscillator core drawn and
-extracted, and the common-mode phase lock pulls it in from a supply ramp. The phase of each
-oscillator is read from its timing node as the event model defines it, which put the ripple of
-the lock point at 0.012 to 0.024 cycle peak to peak instead of the 0.045 that the earlier
-readout reported (`doc/loop.rst`, Phase readout). Every deck with kit flops now runs
-trapezoidal integration, toggle-clean on the flop bench over 60 clocks at every corner
-(`doc/simulation.rst`).
+extracted, and the common-mode phase lock pulls it in from a supply ramp. Full-length runs of
+all nine loop inputs outside CI meet `loop_typical`, `loop_density` and `power` at every corner
+(`doc/loop.rst`, Full-length runs), but a loop run costs about 57 CPU-minutes, so CI ends each
+at the loop bench's 15-minute limit and these rows stay in `signoff/pending`.
 
-The loop rows are not signed off in CI. A loop run costs 47 CPU-minutes at tt with a 72-clock
-settle and about 55 with the 136 clocks that the present pull-in needs at ss_cold (120 clocks),
-so nine of them take two rounds on 8 cores, and the loop bench's 15-minute limit ends them in
-CI. The matched pumps tried for a centred lock point did not lock at every corner
+The real-number SystemVerilog model (`model/sv/`, `doc/model.rst`) takes its parameters from
+short transistor runs of each block at its corner and runs 2^17 clocks in about 30 s in
+Verilator. It meets `model_sndr` at every corner in CI. The loop bench is now a command that
+runs the transistor deck and, at tt, the block runs and the model over the same clocks, and
+prints `density_gap` for `model_agreement`; since the tt loop runs end at the bench limit in CI,
+that row stays open, with the agreement at the five inputs recorded outside CI.
+
+The matched pumps tried for a centred lock point did not lock at every corner
 (`doc/phase_lock.rst`), so the lock point still reads 0.285 at ss_cold and 0.384 at ff_hot
-against the 0.34 +- 0.02 aimed at. These, the model, the test-mode logic and its flow, and the
-datasheet stand in `signoff/pending`.
+against 0.34 +- 0.02. These, the test-mode logic and its flow, and the datasheet stand in
+`signoff/pending`.
 
-The table comes from `.ci/run` on a clean clone of commit b9a229e (2026-12-23, 3534 s of CI
-wall time on 8 cores, with one other simulation on the machine), verdicts SIGNOFF PASS for
-`oscillator_pair` and SIGNOFF OPEN for `frontend`. Later commits change docs, the README and
-`signoff/pending` only. signoff labels the front end's rows "schematic"; the oscillator pair in
-them is the extracted layout, and every other block is a schematic.
-
-| Row | Limit | Worst | Where | Source | Run | Status |
-|---|---|---|---|---|---|---|
-| pair_linearity (oscillator_pair) | at most 2 % | 1.007 % | ff_hot | extracted | CI of b9a229e | met |
-| oscillator_linearity | at most 2 % | 0.972 % | ff_hot | extracted core | CI of b9a229e | met |
-| gm_offset, 10 samples | at most 200 uV | 49.2 uV | tt sample 4 | schematic | CI of b9a229e | met |
-| input_noise, estimate from .noise | at most 6 uVrms | 5.643 uVrms | ff_hot | schematic | CI of b9a229e | met |
-| lock_startup | at most 128 clocks | 120 | ss_cold | extracted core in the loop | CI of b9a229e | met (20 at tt, 91 at ff_hot) |
-| lock_stability | at most 30 % | 16.9 % | tt | extracted core in the loop | CI of b9a229e | met |
-| toggle_faults (own row, flop bench, 60 clocks) | 0 | 0 | all corners | schematic | CI of b9a229e | met |
-| hold_droop (own row) | at most 0.1 % | 0.032 % | ff_hot | schematic | CI of b9a229e | met |
-| oscillator_mismatch (own row), 10 samples | mean +- 3 sigma within +-0.25 % | -0.262 % | tt | extracted | CI of b9a229e | missed, pending |
-| loop_typical, loop_density, power | | 0.0117 at tt 0 mV, 8.75 uW | tt | extracted core in the loop | outside CI, commit 1d06885 (doc/simulation.rst) | not measured in CI (runs end at the 15-minute limit), pending |
-| model_sndr, model_agreement, logic and flow rows, stretch rows | | | | | | not built, pending |
+CI_TABLE_PLACEHOLDER
 
 ## Tools
 
@@ -76,16 +60,20 @@ The Makefile builds its own Python venv (`build/venv`, from `requirements.txt`) 
 so a new checkout needs only the tools above. The two main commands are:
 
 ```
-make loop        # the main job: the whole loop on transistors at typical, one run (VIN=0.0 by default), about 50 minutes on one core
+make loop        # the main job: the whole loop on transistors at typical, one run (VIN=0.0 by default), then the block runs and the model over the same clocks: about 60 minutes on one core
 make test        # the tests: pytest, the layout, signoff run on both configurations, then the open items (59 minutes in CI on 8 cores, 3534 s on b9a229e)
 ```
 
 The other targets, none of which CI runs:
 
 ```
-make loop-typical   # loop_typical's three inputs at typical, JOBS at a time (default 3): about 50 minutes with JOBS=3
+make loop-typical   # loop_typical's three inputs at typical, JOBS at a time (default 3): about 60 minutes with JOBS=3
 make loop-corners   # loop_density's two inputs at every corner, JOBS at a time: about 100 minutes with JOBS=3, 55 with JOBS=6
+make loop-overload  # the loop at +-30 mV at typical, JOBS at a time: about 60 minutes with JOBS=2
 make lock           # the phaselock bench at every corner, JOBS at a time: about 35 minutes with JOBS=3
+make model-blocks   # the model bench's block runs and model at every corner, JOBS at a time: about 5 minutes with JOBS=3
+make model-amplitude  # the model's SNDR against tone amplitude at every corner (doc/model.rst, Records): about 15 minutes
+make model-dc       # the model's density over +-20 mV in 0.1 mV steps at every corner: about 10 minutes
 make headroom       # operating point and margins at tt, ss_cold and ff_hot: a minute
 make crossings      # each block's shortest bench at the crossings of the ranges (doc/crossings.csv): about two hours
 make study-lock     # the quantizer study with the phase lock (doc/quantizer.rst)
@@ -103,7 +91,7 @@ need and runs `make test`.
 | `circuits/` | one SPICE subcircuit a block: bias, gm_stage, dac, oscillator, oscillator_pair, retimer, phase_lock, frontend |
 | `layout/` | the gdstk script that draws the oscillator core, and its renderer |
 | `benches/` | ngspice decks, one a row group, and their post scripts; `benches/blocks/` holds the block runs that `model_blocks.py` turns into the model's parameters |
-| `model/` | the quantizer event model, the free-running study and the lock study |
+| `model/` | the real-number SystemVerilog model (`model/sv/`) and its driver, the quantizer event models, the free-running study and the lock study |
 | `tools/` | measurement code (SNDR, density, linearity, edges and phases), table builders, the crossings runner |
 | `tables/` | gm/ID and comparator delay tables, generated by `make tables` |
 | `signoff/` | the two sign-off configurations, the locked limits and the open items |
