@@ -283,10 +283,12 @@ on from the table above (26 to 40).
    * - 31. A loop run costs 65 to 90 CPU-minutes, so the main function is not signed off in CI.
      - blocker
      - Trapezoidal integration (0.76 of the CPU, toggle-clean on the flop bench at every
-       corner) and an inverter for the bench's capture flop. A run at tt now costs 47
-       CPU-minutes with a 72-clock settle, against a budget of 30, and about 55 with
-       the 136 clocks that the present pull-in needs (``doc/simulation.rst``).
-     - Not covered in CI. The loop rows stay in ``signoff/pending`` with their full-length
+       corner) and an inverter for the bench's capture flop. A run at tt costs 47
+       CPU-minutes with a 72-clock settle on a lightly loaded machine, against a budget of 30,
+       and about 57 with the 136 clocks that the present pull-in needs on a full one
+       (``doc/simulation.rst``, Cost of each bench).
+     - Not covered in CI. All nine inputs meet their rows in full-length runs outside CI
+       (``doc/loop.rst``, Full-length runs); the rows stay in ``signoff/pending`` with those
        records, and the loop bench's limit bounds CI's time.
    * - 32. Open-item reasons quoted old runs.
      - minor

@@ -369,7 +369,7 @@ The time is ngspice's "Total analysis time", which is elapsed time, not CPU time
 95.5 s of analysis time took 47 s of user CPU on a core it shared with a busy loop). From the
 processes' CPU time read with ``ps`` during the runs, the tt runs had about 0.75 of a core
 (25.7 CPU-minutes at 34.5 minutes and 47 at 62) and the ss_cold runs about 0.98, so a tt run
-cost about 57 CPU-minutes here, 8.5 CPU-seconds a clock over 393 clocks, at 1530 to 1540
+cost about 57 CPU-minutes here, 8.6 CPU-seconds a clock over 399 clocks (the supply ramp included), at 1530 to 1540
 accepted timepoints a clock.
 
 .. list-table::

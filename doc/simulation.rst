@@ -469,3 +469,69 @@ caps (dearer), cutting the RZ-enable delay (8 % if removed outright, which break
 1 % with one delay cell) and the bench's capture flop (2 %). The rest of each clock is the kit
 flops' own switching at chgtol 1e-16, around each pulse and each CLK edge, which the design
 needs.
+
+Cost of each bench at each corner
+---------------------------------
+
+Recorded on commit eb1bb0b, outside CI, with the committed decks plus ``rusage all`` after
+``run`` (a scratch configuration that includes ``signoff/frontend.toml``), one thread a run and
+eight or nine simulations at a time on the 8-core machine. ngspice's "Total analysis time" is
+elapsed time (``doc/loop.rst``, Full-length runs), so the CPU below is each process's CPU time
+read with ``ps`` near its end, and a clock counts the supply ramp too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (clocks)
+     - Corner
+     - Elapsed (min)
+     - CPU (min)
+     - CPU a clock (s)
+     - Accepted points a clock
+   * - loop (136 + 256)
+     - tt, five inputs
+     - 75 to 79
+     - about 57
+     - about 8.6
+     - 1526 to 1541
+   * - loop
+     - ss_cold, two inputs
+     - 57 to 58
+     - about 57
+     - about 8.6
+     - 1521 to 1523
+   * - loop
+     - ff_hot, two inputs
+     - 60.5 to 61.7
+     - about 55
+     - about 8.3
+     - 1476 to 1485
+   * - phaselock (208)
+     - tt
+     - 44.6
+     - about 34
+     - about 9.5
+     - 1567
+   * - phaselock
+     - ss_cold
+     - 44.9
+     - about 34
+     - about 9.3
+     - 1501
+   * - phaselock
+     - ff_hot
+     - 44.9
+     - about 34
+     - about 9.4
+     - 1499
+   * - model (block runs, then 2^17 model clocks)
+     - tt, ss_cold, ff_hot
+     - 4.2, 3.6, 4.5
+     - (not read)
+     - 
+     - 
+
+The flop bench's times are in the table of 60 clocks above. Against the budget of 30
+CPU-minutes a loop run and 20 a lock run, a loop run costs about 57 and a lock run about 34.
+The loop's cost a clock is nearly the same at every corner, since the lock holds both
+oscillators at fs.
