@@ -442,3 +442,33 @@ corners (worst ff_hot at +10 mV), and ``power`` 8.75 uW at tt and 0 mV. The slop
 -10 and +10 mV is 0.92 times the ideal at tt, 1.12 at ss_cold and 0.89 at ff_hot, the spread
 of gm/I_D over the corners. The ff_hot runs had about 0.9 of a core (55 CPU-minutes for the
 +10 mV run from ``ps``).
+Beyond full scale
+-----------------
+
+Two runs at tt and +-30 mV (1.5 times full scale, ``make loop-overload``, here through the same
+scratch configuration as the runs above, commit eb1bb0b) show what the loop does when the input
+exceeds what the DAC can balance. The slower oscillator falls behind and the phase difference
+slips by whole cycles, so DOUT does not clip at 0 or 1 but folds back towards mid-scale (review
+finding 9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin
+     - Density over the 256 counted clocks
+     - fP, fN (kHz)
+     - Density in 32-clock blocks from clock 8
+   * - -30 mV
+     - 0.340
+     - 436, 514
+     - 0.28 0.66 0.31 0.41 0.44 0.28 0.44 0.22 0.28 0.31 0.41 0.34
+   * - +30 mV
+     - 0.652
+     - 510, 432
+     - 0.69 0.66 0.91 0.62 0.66 0.69 0.59 0.66 0.62 0.62 0.69 0.69
+
+The toggles agreed with the pulses in both runs. The common-mode lock does not hold through the
+slips (c wanders by 0.25), and the bench voids both figures, as it should. An input beyond full
+scale can therefore read as an in-range one, and a user who must tell them apart needs to watch
+for runs of slips (for example |fP - fN| from the two toggles) rather than for a saturated
+density. The runs took 57 and 58 minutes of elapsed time.
