@@ -274,12 +274,12 @@ with its own options, and must read the reference's density within one count of 
      - CPU (s)
      - Accepted, rejected points
    * - gear, reltol 1e-5, 2 ns cap (reference)
-     - not finished (see below)
-     -
-     -
-     -
-     -
-     -
+     - 0.7344 (188)
+     - 0.385
+     - 10.23
+     - 1, 0 (c 0.129 off in the 8 clocks before the count)
+     - 9432 (elapsed)
+     - 1,952,160, 581,857
    * - trap, reltol 1e-4, 100 ns cap (the benches now)
      - 0.7148 (183)
      - 0.373
@@ -295,12 +295,19 @@ with its own options, and must read the reference's density within one count of 
      -
      -
 
-The reference needs about two and a half CPU-hours. Its first run, the earlier setting's run
-and the ff_hot run of the whole-loop table below were all stopped before they finished (after 94,
-about 50 and about 45 CPU-minutes), with the work tree that had started them. The reference was
-started again on the same decks and circuits, and had not finished when the present benches were
-committed, so no setting, trap included, has yet been held to it within one count of 256. Trap
-is adopted on the evidence there is, and the open item ``loop_cost`` says so. On the shorter cut
+The reference needs about two and a half CPU-hours. Its first two runs, the earlier setting's
+run and the ff_hot run of the whole-loop table below were stopped before they finished, with the
+work tree that had started them. The third run of the reference finished on the same decks and
+circuits (9432 s elapsed on a full machine, 2 h 37 min of CPU from ``ps``). Its waveform was
+read with the loop post script of commit 5422b7f: 188 ones of 256, toggles agreeing with the
+pulses, and c within 0.036 of its mean through the count, but 0.129 off in the 8 clocks before
+it, because ff_hot had not quite settled by clock 72 with the finer step. Trap reads 183, five
+counts lower, so trap fails the one-count test at this point, and its ff_hot +10 mV figure
+(error 0.035) is pessimistic against the reference (0.016). The benches still run trap in this
+revision, because the change back needs a like-for-like reference first: the reference's count
+started before its lock had settled, so a reference with the loop bench's present 136-clock
+settle, and then each candidate held to it, are the next runs. Until then the open item
+``solver_reference`` holds this. On the shorter cut
 of finding 39 (80 settling and 128 counted clocks, ff_hot, +10 mV) gear with a 2 ns cap read 92
 ones of 128, trap 91 and gear with the 100 ns cap 94, so trap stood one count of 128 from the
 finer run and the earlier setting two. If the reference puts trap more than one count of 256
