@@ -341,10 +341,11 @@ on from the table above (26 to 40).
        the bench limit in CI).
    * - 39. The loop's density depends on the integration method by 0.023 at ff_hot.
      - major
-     - A reference run (gear, reltol 1e-5, 2 ns maximum step, ff_hot, +10 mV) beside the
-       candidates, each held to the reference's density within one count of 256
-       (``doc/simulation.rst``).
-     - ``doc/simulation.rst``, Reference and candidates.
+     - A reference run (gear, reltol 1e-5, 2 ns maximum step, ff_hot, +10 mV) read 188 ones
+       of 256 where trap reads 183, so trap fails the one-count test; its count began before
+       its lock had settled, so a reference with the 136-clock settle comes next, and the
+       benches still run trap until a candidate passes it (``doc/simulation.rst``).
+     - Open item ``solver_reference``; ``doc/simulation.rst``, Reference and candidates.
    * - 40. The DC transfer bends between the rows' inputs.
      - major for SNDR
      - The model takes the Gm stage's whole DC sweep in 2.5 mV steps from the block runs, so
