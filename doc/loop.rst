@@ -472,3 +472,9 @@ slips (c wanders by 0.25), and the bench voids both figures, as it should. An in
 scale can therefore read as an in-range one, and a user who must tell them apart needs to watch
 for runs of slips (for example |fP - fN| from the two toggles) rather than for a saturated
 density. The runs took 57 and 58 minutes of elapsed time.
+
+Three more runs at ff_hot (-20, 0 and +20 mV, the same scratch configuration, commit eb1bb0b)
+read 0.0625, 0.4922 and 0.9648, locked and toggle-clean. With the +-10 mV runs above, ff_hot's
+transfer over -20 to +20 mV is 0.0625, 0.2695, 0.4922, 0.7148 and 0.9648 against the ideal 0,
+0.25, 0.5, 0.75 and 1, a slope of 0.90 to 0.93 of the ideal with no bend larger than one count
+of 256 between the inputs.

@@ -43,7 +43,28 @@ The matched pumps tried for a centred lock point did not lock at every corner
 against 0.34 +- 0.02. These, the test-mode logic and its flow, and the datasheet stand in
 `signoff/pending`.
 
-CI_TABLE_PLACEHOLDER
+The table comes from `.ci/run` on a clean clone of commit a8146a6 (2026-12-23, 4349 s of CI
+wall time on 8 cores, with three to six other simulations on the machine), verdicts SIGNOFF PASS
+for `oscillator_pair` and SIGNOFF OPEN for `frontend`. Later commits change docs, the README,
+`signoff/pending` and the model bench's time limit (10 to 16 minutes) only. The oscillator pair
+in the front end's rows is the extracted layout, and every other block is a schematic.
+
+| Row | Limit | Worst | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| pair_linearity (oscillator_pair) | at most 2 % | 1.007 % | ff_hot | extracted | CI of b9a229e; SIGNOFF PASS again in CI of a8146a6 | met |
+| gm_offset, 10 samples | at most 200 uV | 49.2 uV | tt sample 4 | schematic | CI of a8146a6 | met |
+| input_noise, estimate from .noise | at most 6 uVrms | 5.643 uVrms | ff_hot | schematic | CI of a8146a6 | met |
+| lock_stability | at most 30 % | 16.9 % | tt | extracted core in the loop | CI of a8146a6 | met |
+| lock_startup | at most 128 clocks | 120 | ss_cold | extracted core in the loop | outside CI on eb1bb0b, met in CI of a8146a6 | met (20 at tt, 91 at ff_hot) |
+| model_sndr | at least 60 dB | 61.43 dB | ss_cold | model from the block runs | CI of a8146a6 | met (63.28 tt, 62.52 ff_hot) |
+| model_sfdr (stretch) | at least 70 dB | 67.37 dB | ss_cold | model | CI of a8146a6 | missed (stretch) |
+| hold_droop (own row) | at most 0.1 % | 0.032 % | ff_hot | schematic | CI of a8146a6 | met |
+| oscillator_mismatch (own row), 10 samples | within +-0.25 % | -0.262 % | tt | extracted | CI of a8146a6 | missed, pending |
+| loop_typical | at most 0.04 | 0.0195 | tt +15 mV | extracted core in the loop | outside CI, eb1bb0b (doc/loop.rst) | met outside CI, pending in CI |
+| loop_density | at most 0.04 | 0.0352 | ff_hot +10 mV | extracted core in the loop | outside CI, eb1bb0b | met outside CI, pending in CI |
+| power | at most 12 uW | 8.75 uW | tt | extracted core in the loop | outside CI, eb1bb0b | met outside CI, pending in CI |
+| model_agreement | at most 0.02 | 0.0234 | tt -10 mV | model and transistors | outside CI (doc/model.rst) | missed outside CI, pending |
+| logic and flow rows, testmode_gain | | | | | | not built, pending |
 
 ## Tools
 
@@ -61,7 +82,7 @@ so a new checkout needs only the tools above. The two main commands are:
 
 ```
 make loop        # the main job: the whole loop on transistors at typical, one run (VIN=0.0 by default), then the block runs and the model over the same clocks: about 60 minutes on one core
-make test        # the tests: pytest, the layout, signoff run on both configurations, then the open items (59 minutes in CI on 8 cores, 3534 s on b9a229e)
+make test        # the tests: pytest, the layout, signoff run on both configurations, then the open items (73 minutes in CI on 8 cores, 4349 s on a8146a6)
 ```
 
 The other targets, none of which CI runs:
