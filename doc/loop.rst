@@ -476,5 +476,6 @@ density. The runs took 57 and 58 minutes of elapsed time.
 Three more runs at ff_hot (-20, 0 and +20 mV, the same scratch configuration, commit eb1bb0b)
 read 0.0625, 0.4922 and 0.9648, locked and toggle-clean. With the +-10 mV runs above, ff_hot's
 transfer over -20 to +20 mV is 0.0625, 0.2695, 0.4922, 0.7148 and 0.9648 against the ideal 0,
-0.25, 0.5, 0.75 and 1, a slope of 0.90 to 0.93 of the ideal with no bend larger than one count
-of 256 between the inputs.
+0.25, 0.5, 0.75 and 1. A straight line through the five has a slope of 0.90 of the ideal, and the
+points sit 0.012, -0.006, -0.009, -0.011 and +0.014 from it, so the transfer bows by up to about
+three counts of 256 (review finding 40), within what one 256-clock window can resolve.
