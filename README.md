@@ -1,17 +1,18 @@
 # Relaxation-oscillator biopotential front end (SKY130)
 
 A single-bit front end for electrode signals on the SKY130 PDK. A chopped
-pfet_01v8_lvt pair turns the differential input (full scale ±20 mV) into two
-currents, NMOS mirrors copy them into two current-controlled relaxation
-oscillators, and the phase difference of the two oscillators is the loop
-integrator. Kit flip-flops sample the oscillators' toggles on CLK (512 kHz) and
-their XOR is DOUT, a first-order delta-sigma stream whose density is
-(1 + vin/20 mV)/2. DOUT XOR CHOP steers a return-to-zero current DAC back into
-the mirror inputs. A common-mode phase lock adds an equal current to both
-oscillators, so that their mean phase sits 0.34 of a cycle past each CLK rising
-edge and the sampled XOR becomes a fixed-threshold quantizer. Everything runs
-from one 1.62 to 1.98 V supply, with analog (vdda) and logic (vddd) on separate
-pins.
+pfet_01v8_lvt pair turns the differential input (full scale ±20 mV, except at
+ss_cold, where the loop's gain is 1.12 times the ideal and the top 4 to 10 % of
+the range overloads) into two currents, NMOS mirrors copy them into two
+current-controlled relaxation oscillators, and the phase difference of the two
+oscillators is the loop integrator. Kit flip-flops sample the oscillators'
+toggles on CLK (512 kHz) and their XOR is DOUT, a first-order delta-sigma stream
+whose density is (1 + vin/20 mV)/2. DOUT XOR CHOP steers a return-to-zero
+current DAC back into the mirror inputs. A common-mode phase lock adds an equal
+current to both oscillators, so that their mean phase sits 0.34 of a cycle past
+each CLK rising edge and the sampled XOR becomes a fixed-threshold quantizer.
+Everything runs from one 1.62 to 1.98 V supply, with analog (vdda) and logic
+(vddd) on separate pins.
 
 ```
             vcm (bias)
@@ -29,7 +30,9 @@ The whole loop runs on transistors at every corner with the oscillator core draw
 extracted, and the common-mode phase lock pulls it in from a supply ramp. Full-length runs of
 all nine loop inputs outside CI meet `loop_typical`, `loop_density` and `power` at every corner
 (`doc/loop.rst`, Full-length runs), but a loop run costs about 57 CPU-minutes, so CI ends each
-at the loop bench's 15-minute limit and these rows stay in `signoff/pending`.
+at the loop bench's 15-minute limit and these rows stay in `signoff/pending`. The full scale at
+ss_cold is under 20 mV (the model from its block runs overloads above about ±19.2 mV) and stands
+open as `full_scale_ss_cold`.
 
 The real-number SystemVerilog model (`model/sv/`, `doc/model.rst`) takes its parameters from
 short transistor runs of each block at its corner and runs 2^17 clocks in about 30 s in
